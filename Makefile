@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIG = signoff/anstel.toml
+
+.PHONY: all test unit signoff
+all: cosim
+	signoff sim $(CONFIG) linearity --corner tt --samples 0
+
+test: unit cosim
+	signoff run $(CONFIG)
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+VLNGGEN = "$$(dirname "$$(command -v ngspice)")/../share/ngspice/scripts/vlnggen"
+COSIM_DIR = build/rtl
+COSIM_SOURCES = anstel_cal_cosim.sv anstel_cal.sv
+
+# keep environment compiler flags away from the verilated build
+unexport CFLAGS CXXFLAGS
+
+.PHONY: cosim
+cosim: $(COSIM_DIR)/anstel_cal_cosim.so
+
+$(COSIM_DIR):
+	mkdir -p $@
+
+$(COSIM_DIR)/%.sv: rtl/%.sv | $(COSIM_DIR)
+	cp $< $@
+
+# vlnggen names its output after the first argument ending in .v, so with .sv
+# sources it writes .so and _obj_dir, and the library is renamed here. ngspice
+# exits 0 even when the build fails, so the recipe tests for the library.
+$(COSIM_DIR)/anstel_cal_cosim.so: $(addprefix $(COSIM_DIR)/,$(COSIM_SOURCES))
+	cd $(COSIM_DIR) && rm -rf .so _obj_dir && \
+	  ngspice $(VLNGGEN) $(COSIM_SOURCES) < /dev/null > vlnggen.log 2>&1 && \
+	  test -f .so || { cat vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/.so $@

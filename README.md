@@ -1,0 +1,102 @@
+# Anstel
+
+Anstel is a self-calibrating linear voltage-to-delay converter for the front end of a
+time-based ADC on IHP SG13G2 (sg13_lv devices, 1.2 V). An input between 0.35 V and 0.85 V
+sets the delay from the rising edge of the reference clock (CLK) to the rising edge of the
+output (DOUT), which rises linearly with the input over a span of 2.0 ns. At power-up a
+successive-approximation search trims the span against a matched reference cell through a
+StrongARM time comparator.
+
+The delay element is a current-starved stage whose starving current comes from a
+linearizing conditioner. A transconductor forces the input across an rppd resistor, and a
+PMOS translinear loop returns the reciprocal of that current, so the delay, not the
+current, is linear in the input. The cell trips when its ramp falls by IT times RT, an rppd
+resistor like the conditioner's, so resistor spread and the supply cancel to first order.
+
+```
+             VREFHI ─┐                                      ┌─ DOUT (counter)
+        VIN ── in_mux ── conditioner ── delay_cell ── out_buffer ─┤
+                           │  (signal)       │            └─ TAP ─┐
+                 trim_dac ─┼─────────────────┤                    strongarm ── CMP
+                           │  (reference)    │            ┌─ TAP ─┘   │ CLK
+     VREFLO ── in_mux ── conditioner ── delay_cell ── out_buffer ─┴─ CK ─┘
+                                             ▲
+ IREF ── bias_mirror (all bias currents)     └─ CLK_CAL gated by CAL
+                    anstel_cal (SystemVerilog): CMP in, TRIM[5:0], CAL, DONE, VALID out
+```
+
+## Results
+
+Figures from `signoff run signoff/anstel.toml` in a run of .ci/run on a clean clone of
+commit 142c8f9, on the schematic with estimated wire loads (no layout exists yet). No figure
+comes from a model or an extracted layout. The jitter figure is an estimate from `.noise`,
+because ngspice transients are noiseless.
+
+| Row | Limit | Figure | Corner | Status |
+|---|---|---|---|---|
+| INL, 17 points, best-fit line | at most 1% of span | 0.33% to 0.64% | every corner, worst ff_hot | met |
+| INL, 10 mismatch seeds | at most 1% | 0.71% worst | tt | met |
+| span after calibration | 1.94 ns to 2.06 ns | 2.001 ns to 2.019 ns | every corner | met |
+| span, 10 mismatch seeds | 1.94 ns to 2.06 ns | 1.84 ns to 2.49 ns | tt | missed, pending |
+| span error before calibration (code 32) | reported | -24.6% to +23.8% | ff_hot to ss_cold | reported |
+| delay at 0.35 V after trim | reported | 3.34 ns to 4.06 ns | every corner | reported |
+| least ramp current, 0.85 V | at least 40 uA | 49.6 uA | ff_hot | met |
+| calibration cycles from reset release | at most 40 | 26 | every corner | met |
+| calibrated code against the 64-code sweep | within 1 code | 1 (tt), 0 (ss_cold) | tt, ss_cold | met |
+| whole circuit, span error after power-up calibration | at most 3% | 0.7% | tt | met |
+| the same at every corner | at most 3% | 0.4% to 0.85% | every corner | met |
+| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 11.4 ps (27 C), 10.7 ps (85 C) | tt | missed, pending |
+| span change for a 50 mV supply step | at most 1% | 2.6% to 5.4% | every corner, worst ss_cold | missed, pending |
+| supply power at 50 MHz, converting | at most 0.5 mW | 0.40 mW | tt | met |
+| conditioner loop phase margin | at least 60 degrees | 69 to 77 degrees | every corner | met |
+| start-up after the supply ramp | at most 1000 ns | 1004 ns to 1036 ns | every corner | missed, pending |
+| latch balance point | within 3 ps | 0.09 ps to 0.12 ps | every corner | met (own row) |
+| buffer edge into the counter load | at most 60 ps | 46.6 ps | ss_cold | met (own row) |
+| latch resolution of 1 ps | at most 5 ns | 0.92 ns | ss_cold | met (own row) |
+| 0.85 V delay shift with CLK_CAL held, CAL low | within 1 ps | 0.013 ps to 0.036 ps | every corner | met (own row) |
+| trim sweep, code steps at which the span does not fall | none | 0 | tt, ss_cold | met (own row) |
+| calibration logic with an emulated decision, wrong searches of nine targets | none | 0 | every corner | met (own row) |
+| model, logic bench, reset test, flow | | not built yet | | pending |
+
+## Set-up
+
+The project needs `signoff`, the sign-off command installed on the design machines: only
+its last line SIGNOFF PASS signs a release off, and SIGNOFF OPEN means that every item that
+failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G2 PDK under
+`PDK_ROOT`, Verilator for d_cosim, Python 3 with NumPy, and pytest for the tests.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the calibration logic for d_cosim, runs the calibration search and a 17-point conversion at typical, and prints the results |
+| `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
+
+The whole of CI (`.ci/run`) took 1501 s (25 minutes) on 8 cores in the run above, with
+the machine to itself; the machine's memory in use, read every 10 s, peaked at 1.7 GB. The
+calibration deck (about 4.3 us of the whole circuit) and the 64-code sweep are the longest
+runs.
+
+## Use
+
+Hold `rst_n` low for at least 1 us after VDD and IREF are valid. The search then takes 26
+clock cycles, raises DONE and lowers CAL, and the selector passes VIN. VALID rises 60 cycles
+after DONE, because the conditioner needs about 1 us to settle after a full-range input
+step; conversions before VALID are not valid.
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.08 V to 1.32 V |
+| IREF | input | 10 uA reference current, sunk by the mirror |
+| VIN | input | converted voltage, 0.35 V to 0.85 V |
+| VREFHI, VREFLO | input | 0.85 V and 0.35 V calibration levels |
+| CLK | input | 50 MHz reference clock; its rising edge launches the signal cell |
+| CLK_CAL | input | the clock 2.0 ns later; launches the reference cell while CAL is high |
+| TRIM[5:0], CAL | input | from the calibration logic |
+| CMP | output | latch decision, 1 when the signal edge is late |
+| DOUT | output | delayed edge to the counter |
+
+## Documents
+
+The design review and its results are in doc/design_review.rst, and the failures met during
+design, with their causes and fixes, in doc/design_notes.rst. The converter's blocks are
+one SPICE subcircuit a file in ip/, the logic is in rtl/, and each bench has a folder in
+benches/.
