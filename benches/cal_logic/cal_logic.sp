@@ -1,10 +1,9 @@
 Anstel calibration logic through d_cosim against an emulated latch decision
-
-.include $ROOT/benches/common/cal_logic.spice
+* One power-up run for one boundary code. cal_logic.py puts the signoff header,
+* the logic subcircuit and the kit buffers in front, and sets best.
 
 .param best=32
 .csparam half={vdd/2}
-.csparam period=20e-9
 
 vsupply vdd 0 {vdd}
 
@@ -41,70 +40,47 @@ ccmp cmp 0 2f
 .control
 set num_threads=1
 save v(clk) v(rst_n) v(cal) v(done) v(valid) v(applied)
-let failures = 0
+tran 100p 3u
 
-foreach target 32 0 1 31 33 63 64 17 32
-  alterparam best = $target
-  reset
-  tran 100p 3u
-
-  * A failed meas leaves its name as it was, so every time starts at -1 and is
-  * checked before use.
-  let t_edge = -1
-  let t_release = -1
-  let t_done = -1
-  let t_cal = -1
-  let t_valid = -1
-  meas tran t_edge when v(clk)=$&half rise=1
-  meas tran t_release when v(rst_n)=$&half rise=1
-  meas tran t_done when v(done)=$&half rise=1
-  meas tran t_cal when v(cal)=$&half fall=1
-  meas tran t_valid when v(valid)=$&half rise=1
-  let missing = (t_edge lt 0) + (t_release lt 0) + (t_done lt 0) + (t_cal lt 0) + (t_valid lt 0)
-  if missing gt 0
-    echo "ERROR: a measure found nothing for best = $target"
-    let failures = failures + 1
-    continue
-  end
-
+* A failed meas keeps the value set before it, so every measure starts at -1,
+* which the script reads as a run that went wrong.
+let t_edge = -1
+let t_release = -1
+let t_done = -1
+let t_cal = -1
+let t_valid = -1
+meas tran t_edge when v(clk)=$&half rise=1
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
+meas tran t_cal when v(cal)=$&half fall=1
+meas tran t_valid when v(valid)=$&half rise=1
+let t_look = t_edge + 0.9u
+if t_done gt 0
   let t_look = t_done + 2e-9
-  meas tran code_reset find v(applied) at=0.9u
-  meas tran cal_reset find v(cal) at=0.9u
-  meas tran code_done find v(applied) at=$&t_look
-  let last = length(time) - 1
-  let code = floor(code_done + 0.5)
-  let code_end = floor(v(applied)[last] + 0.5)
-  let cal_cycles = floor((t_done - t_edge) / period) - floor((t_release - t_edge) / period)
-  let valid_cycles = floor((t_valid - t_edge) / period) - floor((t_done - t_edge) / period)
-  let code_error = code - $target
-  let skew = (t_cal - t_done) * 1e12
-
-  * expected search result
-  let expected = $target - 1
-  if expected lt 0
-    let expected = 0
-  end
-
-  let wrong = (code ne expected) + (code_end ne code) + (cal_cycles gt 40) + (valid_cycles ne 60)
-  let wrong = wrong + (floor(code_reset + 0.5) ne 32) + (cal_reset lt half) + (abs(skew) gt 100)
-  let wrong = wrong + (v(done)[last] lt half) + (v(valid)[last] lt half) + (v(cal)[last] gt half)
-  if wrong gt 0
-    echo "ERROR: the search went wrong for best = $target"
-    let failures = failures + 1
-  end
-
-  echo "best = $target"
-  echo "code = $&code"
-  echo "cal_cycles = $&cal_cycles"
-  echo "valid_cycles = $&valid_cycles"
-  echo "code_error = $&code_error"
-  echo "cal_done_skew_ps = $&skew"
 end
-
-echo "failures = $&failures"
-if failures gt 0
-  echo "ERROR: $&failures of the runs failed"
-end
+let code_reset = -1
+let cal_reset = -1
+let code_done = -1
+meas tran code_reset find v(applied) at=0.9u
+meas tran cal_reset find v(cal) at=0.9u
+meas tran code_done find v(applied) at=$&t_look
+let last = length(time) - 1
+let code_end = v(applied)[last]
+let done_end = v(done)[last]
+let valid_end = v(valid)[last]
+let cal_end = v(cal)[last]
+echo "t_edge = $&t_edge"
+echo "t_release = $&t_release"
+echo "t_done = $&t_done"
+echo "t_cal = $&t_cal"
+echo "t_valid = $&t_valid"
+echo "code_reset = $&code_reset"
+echo "cal_reset = $&cal_reset"
+echo "code_done = $&code_done"
+echo "code_end = $&code_end"
+echo "done_end = $&done_end"
+echo "valid_end = $&valid_end"
+echo "cal_end = $&cal_end"
 .endc
 
 .end
