@@ -148,13 +148,17 @@ Second review
    * - 1
      - 120 mV at node X, an inversion coefficient of 0.02 on every loop device and a 20 ns
        time constant cannot hold together; the search would take over 100 cycles.
-     - fixed
+     - search time fixed, headroom open
      - Only M2 and M4 carry changing currents, so only they need weak inversion. M1 and M3
        carry constant currents and may sit higher. M2 runs at up to about 0.05 and M4 at
-       up to about 0.5, where their moderate-inversion errors largely cancel. Node X needs
-       only 40 mV because its supply device may run in triode.
-     - cal bench: 26 cycles and a span error of 0.4% to 0.85% at every corner; inl met
-       at every corner.
+       up to about 0.5, where their moderate-inversion errors largely cancel. The trim
+       acts on the delay cells' output mirrors, not on the loop, so a code step does not
+       wait for node B. Node X keeps only 40 mV at ss_cold, short of the 60 mV rule.
+     - conditioner bench (own rows x_headroom, saturation_margin, code_settling,
+       input_settling): after a code step from 31 to 32 the ramp current is within
+       0.1 code in 7.3 ns at ff_hot; x_headroom 40.3 mV at ss_cold and saturation_margin
+       28.7 mV at ss_cold missed and listed; the 10 mV input step's time constant is
+       23.0 ns at ff_hot, listed. cal bench: 26 cycles.
    * - 2
      - DONE rises about eight cycles before the converter gives valid delays.
      - fixed
