@@ -3,7 +3,7 @@ CONFIG = signoff/anstel.toml
 
 .PHONY: all test unit signoff
 all: cosim
-	signoff sim $(CONFIG) linearity --corner tt --samples 0
+	signoff sim $(CONFIG) cal --corner tt
 
 test: unit cosim
 	signoff run $(CONFIG)

@@ -67,7 +67,7 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 
 | Command | What it does |
 |---|---|
-| `make` | builds the calibration logic for d_cosim, runs the calibration search and a 17-point conversion at typical, and prints the results |
+| `make` | builds the calibration logic for d_cosim from source, then runs the cal bench at typical (power-up, the search through the logic, conversions at 0.35 V and 0.85 V) and prints its results |
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
 
 The whole of CI (`.ci/run`) took 1501 s (25 minutes) on 8 cores in the run above, with
