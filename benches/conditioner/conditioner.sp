@@ -28,7 +28,7 @@ vgate_r gate_r 0 0
 vtrim_r trim_r vdd 0
 vtrim trim_dac_out trim 0
 
-* input, stepped down by 10 mV at 1 us for the small-signal time constant
+* input, stepped down by 10 mV at 1 us for the small-signal settling
 vin vin_source 0 pwl(0 {vin_level} 1u {vin_level} 1.0001u {vin_level - 0.01})
 rin vin_source vin 1k
 
@@ -44,35 +44,21 @@ set num_threads=1
 
 * headroom of x at the top of the input range, saturation margins over the range; the x
 * supply device and the transconductor's output device (xl2) may run in triode, because
-* the loop sets the current of m2 and not their drain voltages, so they are left out
+* the loop sets the current of m2 and not their drain voltages, so they are left out, as
+* are the diode-connected devices
 let sat_margin_mv = 1e3
 foreach level 0.35 0.6 0.85
   alterparam vin_level = $level
   reset
   op
   let x_headroom_mv = (v(vdd) - v(xcond.x))*1e3
-  let margin_mv = (abs(@n.xcond.xm1.nsg13_lv_pmos[vds]) - abs(@n.xcond.xm1.nsg13_lv_pmos[vdss]))*1e3
-  echo "vin $level: xm1 margin $&margin_mv mV"
-  if margin_mv lt sat_margin_mv
-    let sat_margin_mv = margin_mv
-  end
   let margin_mv = (abs(@n.xcond.xm2.nsg13_lv_pmos[vds]) - abs(@n.xcond.xm2.nsg13_lv_pmos[vdss]))*1e3
   echo "vin $level: xm2 margin $&margin_mv mV"
   if margin_mv lt sat_margin_mv
     let sat_margin_mv = margin_mv
   end
-  let margin_mv = (abs(@n.xcond.xm3.nsg13_lv_pmos[vds]) - abs(@n.xcond.xm3.nsg13_lv_pmos[vdss]))*1e3
-  echo "vin $level: xm3 margin $&margin_mv mV"
-  if margin_mv lt sat_margin_mv
-    let sat_margin_mv = margin_mv
-  end
   let margin_mv = (abs(@n.xcond.xm4.nsg13_lv_pmos[vds]) - abs(@n.xcond.xm4.nsg13_lv_pmos[vdss]))*1e3
   echo "vin $level: xm4 margin $&margin_mv mV"
-  if margin_mv lt sat_margin_mv
-    let sat_margin_mv = margin_mv
-  end
-  let margin_mv = (abs(@n.xcond.xl1.nsg13_lv_pmos[vds]) - abs(@n.xcond.xl1.nsg13_lv_pmos[vdss]))*1e3
-  echo "vin $level: xl1 margin $&margin_mv mV"
   if margin_mv lt sat_margin_mv
     let sat_margin_mv = margin_mv
   end
@@ -96,11 +82,6 @@ foreach level 0.35 0.6 0.85
   if margin_mv lt sat_margin_mv
     let sat_margin_mv = margin_mv
   end
-  let margin_mv = (abs(@n.xcond.xnb.nsg13_lv_nmos[vds]) - abs(@n.xcond.xnb.nsg13_lv_nmos[vdss]))*1e3
-  echo "vin $level: xnb margin $&margin_mv mV"
-  if margin_mv lt sat_margin_mv
-    let sat_margin_mv = margin_mv
-  end
 end
 echo "x_headroom_mv = $&x_headroom_mv"
 echo "sat_margin_mv = $&sat_margin_mv"
@@ -115,19 +96,19 @@ let ramp_code = -1
 let ramp_final = ramp[last]
 meas tran ramp_start find ramp at=99n
 meas tran ramp_code find ramp at=990n
-let input_target = ramp_code + 0.632*(ramp_final - ramp_code)
-let t_input = -1
-meas tran t_input when ramp=$&input_target cross=1 from=1u
+* input settling, the last moment outside 1% of the change
+let input_tolerance = 0.01*abs(ramp_final - ramp_code)
+let outside_input = (abs(ramp - ramp_final) gt input_tolerance) * (time gt 1u)
+let input_settle_ns = (vecmax(outside_input*time) - 1e-6)*1e9
 
 * the code step passes a major carry, so the current dips before it settles; the
 * settling time is the last moment outside 0.1 code of the new value
 let code_tolerance = 0.1*abs(ramp_code - ramp_start)
 let outside = (abs(ramp - ramp_code) gt code_tolerance) * (time gt 100n) * (time lt 990n)
 let code_settle_ns = (vecmax(outside*time) - 100e-9)*1e9
-let tau_input_ns = (t_input - 1e-6)*1e9
 let code_step_pct = 100*(ramp_code - ramp_start)/ramp_start
 echo "code_step_pct = $&code_step_pct"
 echo "code_settle_ns = $&code_settle_ns"
-echo "tau_input_ns = $&tau_input_ns"
+echo "input_settle_ns = $&input_settle_ns"
 .endc
 .end
