@@ -205,6 +205,36 @@ if (low_ok gt 0) & (high_ok gt 0)
 else
   echo "ERROR: the span could not be measured"
 end
+
+* step response, one conversion every cycle after the full-range input step
+if high_ok gt 0
+  let settle_limit = 1e-3 * span_target * 1e9
+  let step_settle_ns = 0
+  let count = 1
+  while count le 60
+    let launch = -1
+    let edge = -1
+    meas tran launch when v(clk)=$&half rise=$&count td=$&t_step
+    if (launch lt 0) | (launch ge high_launch)
+      break
+    end
+    meas tran edge when v(dout)=$&half rise=1 td=$&launch
+    if (edge gt launch) & (edge lt launch + 15n)
+      let delay_ns = (edge - launch) * 1e9
+      if abs(delay_ns - delay_high_ns) gt settle_limit
+        let step_settle_ns = (launch - t_step) * 1e9 + 20
+      end
+      if count eq 1
+        let step_first_err_ps = (delay_ns - delay_high_ns) * 1e3
+        echo "step_first_err_ps = $&step_first_err_ps"
+      end
+    else
+      let step_settle_ns = (launch - t_step) * 1e9 + 20
+    end
+    let count = count + 1
+  end
+  echo "step_settle_ns = $&step_settle_ns"
+end
 .endc
 
 .end
