@@ -99,7 +99,12 @@ First review
      - The loop crosses near 1 MHz, so a full-range step settles in about 1 us. VALID
        rises 60 cycles after DONE, and benches wait 1.2 us after each input step.
      - cal bench: first_valid_err_ps, between the first conversion after VALID and one
-       200 ns later, is 2 ps or less at every corner.
+       200 ns later, is 2 ps or less at every corner. After the full-range step from
+       0.35 V to 0.85 V the bench converts every cycle: at tt the first conversion is
+       2.09 ns short of the settled delay, and every conversion from 1025 ns on is within
+       0.1% of span (step_settle_ns, cal bench at tt in a signoff sim run made before the
+       conditioner's start-up change). Conditioner bench: a 10 mV step settles to 1% in 433 ns
+       to 677 ns, against the plan's 20 ns time constant; listed.
    * - 11
      - After calibration the latch keeps firing on DOUT.
      - low
