@@ -27,35 +27,40 @@ resistor like the conditioner's, so resistor spread and the supply cancel to fir
 
 ## Results
 
-Figures from `signoff run signoff/anstel.toml` in a run of .ci/run on a clean clone of
-commit 142c8f9, on the schematic with estimated wire loads (no layout exists yet). No figure
-comes from a model or an extracted layout. The jitter figure is an estimate from `.noise`,
-because ngspice transients are noiseless.
+Figures from `signoff run signoff/anstel.toml` in a rehearsal of .ci/run on a clean clone
+of commit 303ff99, on the schematic with estimated wire loads (no layout exists yet). No
+figure comes from a model or an extracted layout. The jitter figure is an estimate from
+`.noise`, because ngspice transients are noiseless.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| INL, 17 points, best-fit line | at most 1% of span | 0.33% to 0.64% | every corner, worst ff_hot | met |
-| INL, 10 mismatch seeds | at most 1% | 0.71% worst | tt | met |
-| span after calibration | 1.94 ns to 2.06 ns | 2.001 ns to 2.019 ns | every corner | met |
-| span, 10 mismatch seeds | 1.94 ns to 2.06 ns | 1.84 ns to 2.49 ns | tt | missed, pending |
-| span error before calibration (code 32) | reported | -24.6% to +23.8% | ff_hot to ss_cold | reported |
-| delay at 0.35 V after trim | reported | 3.34 ns to 4.06 ns | every corner | reported |
-| least ramp current, 0.85 V | at least 40 uA | 49.6 uA | ff_hot | met |
+| INL, 17 points, best-fit line | at most 1% of span | 0.36% to 0.66% | every corner, worst ff_hot | met |
+| INL, 10 mismatch seeds | at most 1% | 0.74% worst | tt | met |
+| span after calibration | 1.94 ns to 2.06 ns | 2.002 ns to 2.025 ns | every corner | met |
+| span, 10 mismatch seeds | 1.94 ns to 2.06 ns | 1.85 ns to 2.24 ns | tt | missed, pending |
+| span error before calibration (code 32) | reported | -25.3% to +23.1% | ff_hot to ss_cold | reported |
+| delay at 0.35 V after trim | reported | 3.36 ns to 4.07 ns | every corner | reported |
+| least ramp current, 0.85 V | at least 40 uA | 49.5 uA | ff_hot | met |
 | calibration cycles from reset release | at most 40 | 26 | every corner | met |
-| calibrated code against the 64-code sweep | within 1 code | 1 (tt), 0 (ss_cold) | tt, ss_cold | met |
-| whole circuit, span error after power-up calibration | at most 3% | 0.7% | tt | met |
-| the same at every corner | at most 3% | 0.4% to 0.85% | every corner | met |
-| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 11.4 ps (27 C), 10.7 ps (85 C) | tt | missed, pending |
+| calibrated code against the 64-code sweep | within 1 code | 0 | tt, ss_cold | met |
+| whole circuit, span error after power-up calibration | at most 3% | 0.8% | tt | met |
+| the same at every corner | at most 3% | 0.55% to 0.8% | every corner | met |
+| settling after a full-range input step, to 0.1% of span | reported | 645 ns to 985 ns | every corner, worst ss_cold | reported |
+| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 8.83 ps (27 C), 8.30 ps (85 C) | tt | missed, pending |
 | span change for a 50 mV supply step | at most 1% | 2.6% to 5.4% | every corner, worst ss_cold | missed, pending |
 | supply power at 50 MHz, converting | at most 0.5 mW | 0.40 mW | tt | met |
-| conditioner loop phase margin | at least 60 degrees | 69 to 77 degrees | every corner | met |
-| start-up after the supply ramp | at most 1000 ns | 1004 ns to 1036 ns | every corner | missed, pending |
+| conditioner loop phase margin | at least 60 degrees | 64.4 to 73.6 degrees | every corner | met |
+| start-up after the supply ramp | at most 1000 ns | 732 ns to 911 ns | every corner, worst tt | met |
 | latch balance point | within 3 ps | 0.09 ps to 0.12 ps | every corner | met (own row) |
 | buffer edge into the counter load | at most 60 ps | 46.6 ps | ss_cold | met (own row) |
 | latch resolution of 1 ps | at most 5 ns | 0.92 ns | ss_cold | met (own row) |
-| 0.85 V delay shift with CLK_CAL held, CAL low | within 1 ps | 0.013 ps to 0.036 ps | every corner | met (own row) |
+| 0.85 V delay shift with CLK_CAL held, CAL low | within 1 ps | 0.006 ps to 0.037 ps | every corner | met (own row) |
 | trim sweep, code steps at which the span does not fall | none | 0 | tt, ss_cold | met (own row) |
-| calibration logic with an emulated decision, wrong searches of nine targets | none | 0 | every corner | met (own row) |
+| calibration logic with an emulated decision, wrong searches of eight boundary codes | none | 0 | every corner | met (own row) |
+| node X below the supply, 0.85 V input | at least 60 mV | 40.3 mV to 57.4 mV | every corner, worst ss_cold | missed, pending (own row) |
+| conditioner saturation margin, 0.35 V to 0.85 V | at least 50 mV | 28.7 mV | ss_cold | missed, pending (own row) |
+| ramp current after a trim code step, to 0.1 code | at most 40 ns | 0.9 ns to 5.3 ns | every corner | met (own row) |
+| ramp current after a 10 mV input step, to 1% | at most 92 ns | 433 ns to 677 ns | every corner, worst ss_cold | missed, pending (own row) |
 | model, logic bench, reset test, flow | | not built yet | | pending |
 
 ## Set-up
@@ -70,10 +75,10 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 | `make` | builds the calibration logic for d_cosim from source, then runs the cal bench at typical (power-up, the search through the logic, conversions at 0.35 V and 0.85 V) and prints its results |
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
 
-The whole of CI (`.ci/run`) took 1501 s (25 minutes) on 8 cores in the run above, with
-the machine to itself; the machine's memory in use, read every 10 s, peaked at 1.7 GB. The
-calibration deck (about 4.3 us of the whole circuit) and the 64-code sweep are the longest
-runs.
+The whole of CI (`.ci/run`) took 2263 s (38 minutes) on 8 cores in the rehearsal above,
+while other simulations shared the machine (load average 10 to 20); the aim is 30 minutes
+with the machine to itself. The calibration deck (about 4.3 us of the whole circuit,
+some 35 minutes a corner under that load) and the 64-code sweep are the longest runs.
 
 ## Use
 
