@@ -153,17 +153,18 @@ Second review
    * - 1
      - 120 mV at node X, an inversion coefficient of 0.02 on every loop device and a 20 ns
        time constant cannot hold together; the search would take over 100 cycles.
-     - search time fixed, headroom open
-     - Only M2 and M4 carry changing currents, so only they need weak inversion. M1 and M3
-       carry constant currents and may sit higher. M2 runs at up to about 0.05 and M4 at
-       up to about 0.5, where their moderate-inversion errors largely cancel. The trim
-       acts on the delay cells' output mirrors, not on the loop, so a code step does not
-       wait for node B. Node X keeps only 40 mV at ss_cold, short of the 60 mV rule.
+     - fixed
+     - Only M2 and M4 carry changing currents, so only they need weak inversion. M1 sits
+       at an inversion coefficient of 0.24 and M4 at 9.2 times M2's. The trim acts on the
+       delay cells' output mirrors, not on the loop, so a code step does not wait for
+       node B. Node X first kept only 40 mV at ss_cold, because M2's fingers were wider
+       than M1's and the kit's PMOS threshold rises with finger width. M2 and M3 now use
+       10 um fingers, and the node-X supply and transconductor were resized for margin.
      - conditioner bench (own rows x_headroom, saturation_margin, code_settling,
-       input_settling): after a code step from 31 to 32 the ramp current is within
-       0.1 code in 7.3 ns at ff_hot; x_headroom 40.3 mV at ss_cold and saturation_margin
-       28.7 mV at ss_cold missed and listed; the 10 mV input step's time constant is
-       23.0 ns at ff_hot, listed. cal bench: 26 cycles.
+       input_settling, signoff sim on commit 65fd235): x_headroom 65.8 mV at ss_cold,
+       saturation_margin 52.5 mV at ss_cold, the ramp current within 0.1 code of a
+       31-to-32 step in 5.3 ns or less. A 10 mV input step settles to 1% in 460 ns to
+       666 ns against 92 ns, listed. cal bench: 26 cycles.
    * - 2
      - DONE rises about eight cycles before the converter gives valid delays.
      - fixed
