@@ -100,11 +100,11 @@ First review
        rises 60 cycles after DONE, and benches wait 1.2 us after each input step.
      - cal bench: first_valid_err_ps, between the first conversion after VALID and one
        200 ns later, is 2 ps or less at every corner. After the full-range step from
-       0.35 V to 0.85 V the bench converts every cycle: at tt the first conversion is
-       2.09 ns short of the settled delay, and every conversion from 1025 ns on is within
-       0.1% of span (step_settle_ns, cal bench at tt in a signoff sim run made before the
-       conditioner's start-up change). Conditioner bench: a 10 mV step settles to 1% in 433 ns
-       to 677 ns, against the plan's 20 ns time constant; listed.
+       0.35 V to 0.85 V the bench converts every cycle: every conversion is within
+       0.1% of span from 645 ns (ff_hot), 785 ns (tt) and 1005 ns (ss_cold) after the
+       step on, inside the 1.2 us that VALID waits (step_settle_ns, rehearsal of CI on
+       commit dc09f37). Conditioner bench: a 10 mV step settles to 1% in 460 ns
+       to 666 ns, against the plan's 20 ns time constant; listed.
    * - 11
      - After calibration the latch keeps firing on DOUT.
      - low

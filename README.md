@@ -28,39 +28,39 @@ resistor like the conditioner's, so resistor spread and the supply cancel to fir
 ## Results
 
 Figures from `signoff run signoff/anstel.toml` in a rehearsal of .ci/run on a clean clone
-of commit 303ff99, on the schematic with estimated wire loads (no layout exists yet). No
+of commit dc09f37, on the schematic with estimated wire loads (no layout exists yet). No
 figure comes from a model or an extracted layout. The jitter figure is an estimate from
 `.noise`, because ngspice transients are noiseless.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| INL, 17 points, best-fit line | at most 1% of span | 0.36% to 0.66% | every corner, worst ff_hot | met |
-| INL, 10 mismatch seeds | at most 1% | 0.74% worst | tt | met |
-| span after calibration | 1.94 ns to 2.06 ns | 2.002 ns to 2.025 ns | every corner | met |
-| span, 10 mismatch seeds | 1.94 ns to 2.06 ns | 1.85 ns to 2.24 ns | tt | missed, pending |
-| span error before calibration (code 32) | reported | -25.3% to +23.1% | ff_hot to ss_cold | reported |
-| delay at 0.35 V after trim | reported | 3.36 ns to 4.07 ns | every corner | reported |
-| least ramp current, 0.85 V | at least 40 uA | 49.5 uA | ff_hot | met |
+| INL, 17 points, best-fit line | at most 1% of span | 0.39% to 0.59% | every corner, worst ff_hot | met |
+| INL, 10 mismatch seeds | at most 1% | 0.64% worst | tt | met |
+| span after calibration | 1.94 ns to 2.06 ns | 2.000 ns to 2.013 ns | every corner | met |
+| span, 10 mismatch seeds | 1.94 ns to 2.06 ns | 1.90 ns to 2.21 ns | tt | missed, pending |
+| span error before calibration (code 32) | reported | -25.7% to +22.8% | ff_hot to ss_cold | reported |
+| delay at 0.35 V after trim | reported | 3.32 ns to 3.99 ns | every corner | reported |
+| least ramp current, 0.85 V | at least 40 uA | 50.1 uA | ff_hot | met |
 | calibration cycles from reset release | at most 40 | 26 | every corner | met |
-| calibrated code against the 64-code sweep | within 1 code | 0 | tt, ss_cold | met |
-| whole circuit, span error after power-up calibration | at most 3% | 0.8% | tt | met |
-| the same at every corner | at most 3% | 0.55% to 0.8% | every corner | met |
-| settling after a full-range input step, to 0.1% of span | reported | 645 ns to 985 ns | every corner, worst ss_cold | reported |
-| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 8.83 ps (27 C), 8.30 ps (85 C) | tt | missed, pending |
-| span change for a 50 mV supply step | at most 1% | 2.6% to 5.4% | every corner, worst ss_cold | missed, pending |
+| calibrated code against the 64-code sweep | within 1 code | 0 (tt), 1 (ss_cold) | tt, ss_cold | met |
+| whole circuit, span error after power-up calibration | at most 3% | 0.75% | tt | met |
+| the same at every corner | at most 3% | 0.25% to 0.75% | every corner | met |
+| settling after a full-range input step, to 0.1% of span | reported | 645 ns to 1005 ns | every corner, worst ss_cold | reported |
+| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 8.52 ps (27 C), 7.99 ps (85 C) | tt | missed, pending |
+| span change for a 50 mV supply step | at most 1% | 2.6% to 5.5% | every corner, worst ss_cold | missed, pending |
 | supply power at 50 MHz, converting | at most 0.5 mW | 0.40 mW | tt | met |
-| conditioner loop phase margin | at least 60 degrees | 64.4 to 73.6 degrees | every corner | met |
-| start-up after the supply ramp | at most 1000 ns | 732 ns to 911 ns | every corner, worst tt | met |
+| conditioner loop phase margin | at least 60 degrees | 63.3 to 72.3 degrees | every corner | met |
+| start-up after the supply ramp | at most 1000 ns | 709 ns to 809 ns | every corner | met |
 | latch balance point | within 3 ps | 0.09 ps to 0.12 ps | every corner | met (own row) |
 | buffer edge into the counter load | at most 60 ps | 46.6 ps | ss_cold | met (own row) |
 | latch resolution of 1 ps | at most 5 ns | 0.92 ns | ss_cold | met (own row) |
-| 0.85 V delay shift with CLK_CAL held, CAL low | within 1 ps | 0.006 ps to 0.037 ps | every corner | met (own row) |
+| 0.85 V delay shift with CLK_CAL held, CAL low | within 1 ps | 0.015 ps to 0.035 ps | every corner | met (own row) |
 | trim sweep, code steps at which the span does not fall | none | 0 | tt, ss_cold | met (own row) |
 | calibration logic with an emulated decision, wrong searches of eight boundary codes | none | 0 | every corner | met (own row) |
-| node X below the supply, 0.85 V input | at least 60 mV | 40.3 mV to 57.4 mV | every corner, worst ss_cold | missed, pending (own row) |
-| conditioner saturation margin, 0.35 V to 0.85 V | at least 50 mV | 28.7 mV | ss_cold | missed, pending (own row) |
+| node X below the supply, 0.85 V input | at least 60 mV | 65.8 mV to 79.4 mV | every corner, worst ss_cold | met (own row) |
+| conditioner saturation margin, 0.35 V to 0.85 V | at least 50 mV | 52.5 mV | ss_cold | met (own row) |
 | ramp current after a trim code step, to 0.1 code | at most 40 ns | 0.9 ns to 5.3 ns | every corner | met (own row) |
-| ramp current after a 10 mV input step, to 1% | at most 92 ns | 433 ns to 677 ns | every corner, worst ss_cold | missed, pending (own row) |
+| ramp current after a 10 mV input step, to 1% | at most 92 ns | 460 ns to 666 ns | every corner, worst ss_cold | missed, pending (own row) |
 | model, logic bench, reset test, flow | | not built yet | | pending |
 
 ## Set-up
@@ -75,8 +75,8 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 | `make` | builds the calibration logic for d_cosim from source, then runs the cal bench at typical (power-up, the search through the logic, conversions at 0.35 V and 0.85 V) and prints its results |
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
 
-The whole of CI (`.ci/run`) took 2263 s (38 minutes) on 8 cores in the rehearsal above,
-while other simulations shared the machine (load average 10 to 20); the aim is 30 minutes
+The whole of CI (`.ci/run`) took 1759 s (29 minutes) on 8 cores in the rehearsal above,
+while other simulations shared part of the machine; the aim is 30 minutes
 with the machine to itself. The calibration deck (about 4.3 us of the whole circuit,
 some 35 minutes a corner under that load) and the 64-code sweep are the longest runs.
 
