@@ -1,43 +1,94 @@
-.subckt bias_mirror IREF IA_S IA_R IB_S IB_R IT_S IT_R IOTA_S IOTA_R IC_S IC_R VDD VSS
+.subckt bias_mirror IREF CAL IA_S IA_R IB_S IB_R IT_S IT_R IOTA_S IOTA_R IC_S IC_R VDD VSS
 
-* nmos reference, a low-voltage cascode; 10 ua through the 15 kohm rppd puts the cascode
-* gates 0.15 v above the lower gates, so an output works down to about 0.3 v at ss_cold
-XRN IREF NN VSS rppd w=1u l=57u
-XNRC NN IREF NS VSS sg13_lv_nmos w=10u l=0.5u ng=10
-XNRB NS NN VSS VSS sg13_lv_nmos w=10u l=2u ng=10
+* reference diode in a loop with the gate-line follower
+* ng carries about 2500 um2 of gate, which a plain diode would take microseconds to charge.
+* xnf drives the line and the reference xnr senses the error at iref.
+* the nmos mirror unit is 5 um by 20 um for 5 ua, 0.3 v overdrive at ss_cold
+XNR RM NG VSS VSS sg13_lv_nmos w=10u l=20u ng=2
+XNRC IREF NC RM VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XNF VDD IREF NG VSS sg13_lv_nmos w=10u l=0.5u ng=2
+XNFL NG NG VSS VSS sg13_lv_nmos w=1.45u l=2.7u ng=1
 
-* sinks, one 1 um finger for each ua
-XNA1C IA_S IREF NA1 VSS sg13_lv_nmos w=4u l=0.5u ng=4
-XNA1B NA1 NN VSS VSS sg13_lv_nmos w=4u l=2u ng=4
-XNA2C IA_R IREF NA2 VSS sg13_lv_nmos w=4u l=0.5u ng=4
-XNA2B NA2 NN VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+* xpfd only conducts when iref falls far below ng, and pulls an overshoot down
+XPFD VSS IREF NG VDD sg13_lv_pmos w=2u l=0.5u ng=1
 
-XNB1C IB_S IREF NB1 VSS sg13_lv_nmos w=4u l=0.5u ng=4
-XNB1B NB1 NN VSS VSS sg13_lv_nmos w=4u l=2u ng=4
-XNB2C IB_R IREF NB2 VSS sg13_lv_nmos w=4u l=0.5u ng=4
-XNB2B NB2 NN VSS VSS sg13_lv_nmos w=4u l=2u ng=4
+* loop compensation, 45 kohm and 1.2 pf, about 55 degrees of phase margin at tt
+XRZ IREF RZ VSS rppd w=0.5u l=86u
+XCZ RZ VSS cap_cmim w=28u l=28u
 
-XNT1C IT_S IREF NT1 VSS sg13_lv_nmos w=10u l=0.5u ng=10
-XNT1B NT1 NN VSS VSS sg13_lv_nmos w=10u l=2u ng=10
-XNT2C IT_R IREF NT2 VSS sg13_lv_nmos w=10u l=0.5u ng=10
-XNT2B NT2 NN VSS VSS sg13_lv_nmos w=10u l=2u ng=10
+* pmos reference, one nmos unit cascoded like xnr so the pmos side ignores the supply
+XNPF NP NG VSS VSS sg13_lv_nmos w=5u l=20u ng=1
+XNPFC PP NC NP VSS sg13_lv_nmos w=10u l=0.5u ng=2
+XPPB PR PP VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XPPC PP PG PR VDD sg13_lv_pmos w=20u l=0.5u ng=4
 
-* pmos reference, the same cascode, fed from one 10 ua sink
-XNPC PG IREF NP1 VSS sg13_lv_nmos w=10u l=0.5u ng=10
-XNPB NP1 NN VSS VSS sg13_lv_nmos w=10u l=2u ng=10
-XRP PP PG VSS rppd w=1u l=57u
-XPRB PR1 PP VDD VDD sg13_lv_pmos w=20u l=2u ng=10
-XPRC PP PG PR1 VDD sg13_lv_pmos w=20u l=0.5u ng=10
+* cascode gates
+* pg sits about 0.2 v below the pmos diode level and nc 0.175 v above ng at ss_cold, which
+* leaves 60 mv on both devices of the 20 ua sinks at 0.5 v
+XNQ PG NG VSS VSS sg13_lv_nmos w=5u l=40u ng=1
+XRP PY PG VSS rppd w=0.5u l=146u
+XPQ PY PY VDD VDD sg13_lv_pmos w=5u l=2u ng=1
+XPNB NC PY VDD VDD sg13_lv_pmos w=4.2u l=2u ng=1
+XRN NC NG VSS rppd w=0.5u l=138u
+XCNC NC VSS cap_cmim w=18u l=18u
 
-* sources, one 2 um finger for each ua
-XPO1B PO1 PP VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XPO1C IOTA_S PG PO1 VDD sg13_lv_pmos w=4u l=0.5u ng=2
-XPO2B PO2 PP VDD VDD sg13_lv_pmos w=4u l=2u ng=2
-XPO2C IOTA_R PG PO2 VDD sg13_lv_pmos w=4u l=0.5u ng=2
+* start-up, lifts nc while iref is high and xnrc is still off
+XNNS VDD IREF NC VSS sg13_lv_nmos w=1u l=0.5u ng=1
 
-XPC1B PC1 PP VDD VDD sg13_lv_pmos w=10u l=2u ng=5
-XPC1C IC_S PG PC1 VDD sg13_lv_pmos w=10u l=0.5u ng=5
-XPC2B PC2 PP VDD VDD sg13_lv_pmos w=10u l=2u ng=5
-XPC2C IC_R PG PC2 VDD sg13_lv_pmos w=10u l=0.5u ng=5
+* cal drivers
+* cross-coupled nands with weak pull-downs, for complementary switch gates
+XPIN CALN CAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XNIN CALN CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPG1 CALB CAL VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XPG2 CALB CALD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XNG1 CALB CAL GB VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XNG2 GB CALD VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XPH1 CALD CALN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XPH2 CALD CALB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XNH1 CALD CALN GD VSS sg13_lv_nmos w=0.5u l=1u ng=1
+XNH2 GD CALB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
+
+* sinks, 400 um2 for 20 ua and 200 um2 for it
+* the reference branches are switched off while cal is low, their inner nodes then resting
+* at the rail of their mirror. the signal side carries the same switches tied on
+XNA1B NA1 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNA1C MA1 NC NA1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
+XNA1S IA_S VDD MA1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XNA2B NA2 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNA2C MA2 NC NA2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
+XNA2S IA_R CALD MA2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+
+XNB1B NB1 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNB1C MB1 NC NB1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
+XNB1S IB_S VDD MB1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XNB2B NB2 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNB2C MB2 NC NB2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
+XNB2S IB_R CALD MB2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+
+XNT1B NT1 NG VSS VSS sg13_lv_nmos w=10u l=20u ng=2
+XNT1C MT1 NC NT1 VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XNT1S IT_S VDD MT1 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XNT2B NT2 NG VSS VSS sg13_lv_nmos w=10u l=20u ng=2
+XNT2C MT2 NC NT2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XNT2S IT_R CALD MT2 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+
+* sources, 5 um by 2 um pmos units for 2.5 ua
+XPO1B PO1 PP VDD VDD sg13_lv_pmos w=20u l=2u ng=4
+XPO1C MO1 PG PO1 VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XPO1S IOTA_S VSS MO1 VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XNO1S IOTA_S VDD MO1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPO2B PO2 PP VDD VDD sg13_lv_pmos w=20u l=2u ng=4
+XPO2C MO2 PG PO2 VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XPO2S IOTA_R CALB MO2 VDD sg13_lv_pmos w=20u l=0.13u ng=4
+XNO2S IOTA_R CALD MO2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+
+XPC1B PC1 PP VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XPC1C MC1 PG PC1 VDD sg13_lv_pmos w=20u l=0.5u ng=4
+XPC1S IC_S VSS MC1 VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XNC1S IC_S VDD MC1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPC2B PC2 PP VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XPC2C MC2 PG PC2 VDD sg13_lv_pmos w=20u l=0.5u ng=4
+XPC2S IC_R CALB MC2 VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XNC2S IC_R CALD MC2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends bias_mirror

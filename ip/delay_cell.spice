@@ -1,15 +1,41 @@
-.subckt delay_cell LAUNCH ICTRL IT IC ITRIM ON OUT VDD VSS
+.subckt delay_cell LAUNCH ICTRL GATE IT IC ITRIM ON DUMP OUT VDD VSS
 
-* output mirror of 1 um units, 7 in the diode and 64 at the output; the trim dac adds up
-* to 63 more units at itrim, so after trim the ramp runs from about 55 ua at 0.85 v to
-* 115 ua at 0.35 v at tt
-XMI ICTRL ICTRL VSS VSS sg13_lv_nmos w=7u l=0.5u ng=7
-XMO ITRIM ICTRL VSS VSS sg13_lv_nmos w=64u l=0.5u ng=64
+* output mirror
+* units of 0.8 um by 4 um, 50 in the diode and 64 at the output; the trim dac adds up to 63
+* more on gate, so code 32 gives a gain near 1.9, which the conditioner's offset in 1/iout
+* asks for. the 96 units at code 32 match to about 0.24% and stay saturated at the
+* conditioner's 59 ua (ss_cold, 0.35 v)
+XMI DD ICTRL VSS VSS sg13_lv_nmos w=40u l=4u ng=50
+XMO MD GATE VSS VSS sg13_lv_nmos w=51.2u l=4u ng=64
 
+* diode cascode, xk's density, so the diode drain follows the output drains. the units lose
+* about 0.3% of current per 10 mv of drain voltage. a diode stacked for area bent the gain
+* by 2% over the input range, so the diode is a single row
+XKD ICTRL IC DD VSS sg13_lv_nmos w=100u l=0.5u ng=10
+
+* output filter
+* the gates on gate already hold 2.9 pf, enough for the kt/c, so the mim is small. xrf sets
+* tau near 26 ns at 0.6 v input. the diode's 1/gm is about half of it and makes most of
+* the spread over input and corners
+XRF ICTRL GATE VSS rppd w=1u l=14.5u
+XCF GATE VSS cap_cmim w=11.5u l=11.5u
+
+* series switch at the dac switches' width per unit, so every unit drain sits at one voltage
+XSF ITRIM VDD MD VSS sg13_lv_nmos w=16u l=0.13u ng=2
+
+* output cascode
+* holds itrim near 0.3 v, so the mirror no longer follows the supply; wide for a low vgs
+XK STEER IC ITRIM VSS sg13_lv_nmos w=200u l=0.5u ng=20
+
+* cascode bias, the comparator bias lifted about 0.29 v by 5 ua
+XRL IC BIAS VSS rppd w=0.5u l=115u
+
+* steering pair
 * the ramp current is steered, never switched off, so the launch edge does not kick the
-* mirror gate; the steering pair also works as the cascode of the output mirror
-XSW RAMP EN ITRIM VSS sg13_lv_nmos w=10u l=0.13u ng=2
-XSD VDD ENB ITRIM VSS sg13_lv_nmos w=10u l=0.13u ng=2
+* mirror gate. 20 um lifts the steering node enough for xk at ss_cold; wider switches
+* kick the ramp harder through en at launch
+XSW RAMP EN STEER VSS sg13_lv_nmos w=20u l=0.13u ng=2
+XSD DUMP ENB STEER VSS sg13_lv_nmos w=20u l=0.13u ng=2
 
 * precharge to vdd while launch is low
 XPC RAMP LD VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
@@ -39,13 +65,13 @@ XCREF1 VDD IT cap_cmim w=20u l=20u
 
 * trip comparator, nmos pair at a common mode of vdd - 0.35 v with diode loads, so every
 * inner node is low impedance and the output slews on mirrored currents
-XCB IC IC VSS VSS sg13_lv_nmos w=4u l=1u
-XCT CT IC VSS VSS sg13_lv_nmos w=8u l=1u ng=2
+XCB BIAS BIAS VSS VSS sg13_lv_nmos w=4u l=1u
+XCT CT BIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 XCA CA RAMP CT VSS sg13_lv_nmos w=10u l=0.25u ng=2
 XCR CB IT CT VSS sg13_lv_nmos w=10u l=0.25u ng=2
 * bleeds keep both diode loads conducting, so the off side is not slow to wake
-XBA CA IC VSS VSS sg13_lv_nmos w=1u l=1u
-XBB CB IC VSS VSS sg13_lv_nmos w=1u l=1u
+XBA CA BIAS VSS VSS sg13_lv_nmos w=1u l=1u
+XBB CB BIAS VSS VSS sg13_lv_nmos w=1u l=1u
 XCLA CA CA VDD VDD sg13_lv_pmos w=2u l=0.13u
 XCLB CB CB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XCOP TRIP CB VDD VDD sg13_lv_pmos w=4u l=0.13u

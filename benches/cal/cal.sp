@@ -57,7 +57,7 @@ cdout dout 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(rst_n) v(clk) v(dout) v(vin_source) v(cal) v(done) v(valid)
+save v(vdd) v(iref) v(rst_n) v(clk) v(dout) v(vin_source) v(cal) v(done) v(valid)
 + v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5)
 tran 50p $&stop_time
 
@@ -77,11 +77,22 @@ meas tran t_valid when v(valid)=$&half rise=1
 meas tran t_step when v(vin_source)=0.6 rise=1
 let last = length(time) - 1
 
-if (t_supply gt 0) & (t_release gt t_supply)
-  let reset_hold_ns = (t_release - t_supply) * 1e9
+* IREF has settled once its pin stays within 1% of its level at the release
+let iref_level = -1
+meas tran iref_level find v(iref) at=$&t_release
+let outside_iref = (abs(v(iref) - iref_level) gt 0.01*iref_level) * (time lt t_release)
+let t_iref = vecmax(outside_iref*time)
+let t_settled = t_supply
+if t_iref gt t_settled
+  let t_settled = t_iref
+end
+if (t_supply gt 0) & (iref_level gt 0) & (t_release gt t_settled)
+  let reset_hold_ns = (t_release - t_settled) * 1e9
+  let iref_settle_ns = t_iref * 1e9
+  echo "iref pin settled at $&iref_settle_ns ns"
   echo "reset_hold_ns = $&reset_hold_ns"
 else
-  echo "ERROR: the supply or the reset release was not found"
+  echo "ERROR: the supply, IREF or the reset release was not found"
 end
 
 * search length
@@ -207,9 +218,13 @@ else
 end
 
 * step response, one conversion every cycle after the full-range input step
-if high_ok gt 0
+* Every conversion must lie between the two settled delays and move toward the new one.
+* The tolerance of 1 ps covers the interpolation of the edge times.
+if (high_ok gt 0) & (low_ok gt 0)
   let settle_limit = 1e-3 * span_target * 1e9
   let step_settle_ns = 0
+  let step_wrong_way = 0
+  let previous_ns = delay_low_ns
   let count = 1
   while count le 60
     let launch = -1
@@ -224,6 +239,11 @@ if high_ok gt 0
       if abs(delay_ns - delay_high_ns) gt settle_limit
         let step_settle_ns = (launch - t_step) * 1e9 + 20
       end
+      if (delay_ns lt previous_ns - 1e-3) | (delay_ns gt delay_high_ns + 1e-3) | (delay_ns lt delay_low_ns - 1e-3)
+        let step_wrong_way = step_wrong_way + 1
+        echo "conversion $&count after the step at $&delay_ns ns lies outside its bounds"
+      end
+      let previous_ns = delay_ns
       if count eq 1
         let step_first_err_ps = (delay_ns - delay_high_ns) * 1e3
         echo "step_first_err_ps = $&step_first_err_ps"
@@ -234,6 +254,7 @@ if high_ok gt 0
     let count = count + 1
   end
   echo "step_settle_ns = $&step_settle_ns"
+  echo "step_wrong_way = $&step_wrong_way"
 end
 .endc
 

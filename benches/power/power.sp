@@ -14,7 +14,9 @@ iref vdd iref 10u
 vload load_vdd 0 {vdd}
 
 * input and calibration levels
-vin vin_source 0 0.6
+* The input sits at 0.35 V, where the steered ramp current is largest.
+.param vin_level=0.35
+vin vin_source 0 {vin_level}
 rin vin_source vin 1k
 vhigh high_source 0 0.85
 rhigh high_source vrefhi 1k
@@ -77,6 +79,7 @@ end
 * idle with clk low
 let idle_current = 1
 meas tran idle_current avg i(vsupply) from=320n to=420n
+set transient = $curplot
 let last = length(time) - 1
 let dout_end = v(dout)[last]
 let clk_end = v(clk)[last]
@@ -85,6 +88,48 @@ if (idle_current lt 0) & (dout_end lt half) & (clk_end lt half)
   echo "idle_ua = $&idle_ua"
 else
   echo "ERROR: the idle current was not measured"
+end
+
+* block currents at the operating point with the clocks low, and the ramp current at three
+* inputs; the ramp current flows through the output cascode xk whether steered or not
+setplot $transient
+foreach level 0.35 0.6 0.85
+  alterparam vin_level = $level
+  reset
+  op
+  let ramp_ua = 1e6*@n.xconverter.xcore.xds.xk.nsg13_lv_nmos[ids]
+  echo "vin $level: ramp current $&ramp_ua ua"
+  if $level eq 0.35
+    let conditioner = 0
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xm1.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xm4.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xmx.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xmp.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xmpc.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xl1.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xl2.nsg13_lv_pmos[ids])
+    let conditioner_r = 0
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xm1.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xm4.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xmx.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xmp.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xmpc.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xl1.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xl2.nsg13_lv_pmos[ids])
+    let comparator = 0
+    let comparator = comparator + abs(@n.xconverter.xcore.xds.xcla.nsg13_lv_pmos[ids])
+    let comparator = comparator + abs(@n.xconverter.xcore.xds.xclb.nsg13_lv_pmos[ids])
+    let comparator = comparator + abs(@n.xconverter.xcore.xds.xcop.nsg13_lv_pmos[ids])
+    let comparator = comparator + abs(@n.xconverter.xcore.xds.xcmp.nsg13_lv_pmos[ids])
+    let total = -i(vsupply)
+    let rest = total - conditioner - ramp_ua*1e-6 - comparator
+    let total_ua = 1e6*total
+    let conditioner_ua = 1e6*conditioner
+    let conditioner_r_ua = 1e6*conditioner_r
+    let comparator_ua = 1e6*comparator
+    let rest_ua = 1e6*rest
+    echo "op at 0.35 v: total $&total_ua ua, signal conditioner $&conditioner_ua ua, signal ramp $&ramp_ua ua, signal comparator $&comparator_ua ua, reference conditioner $&conditioner_r_ua ua, bias, dac units, buffers and the rest $&rest_ua ua"
+  end
 end
 .endc
 

@@ -6,7 +6,8 @@ vdd vdd 0 {vdd}
 
 * bias
 iref vdd iref 10u
-xbias iref ia ia_r ib ib_r it it_r iota iota_r ic ic_r vdd 0 bias_mirror
+vcal cal 0 0
+xbias iref cal ia ia_r ib ib_r it it_r iota iota_r ic ic_r vdd 0 bias_mirror
 vsink_a ia_r vdd 0
 vsink_b ib_r vdd 0
 vsink_t it_r vdd 0
@@ -22,7 +23,7 @@ rcode2 code_low d2 1k
 rcode3 code_low d3 1k
 rcode4 code_low d4 1k
 rcode5 code_high d5 1k
-xdac d0 d1 d2 d3 d4 d5 iout gate_r trim trim_r vdd 0 trim_dac
+xdac d0 d1 d2 d3 d4 d5 gate gate_r trim trim_r vdd 0 trim_dac
 vgate_r gate_r 0 0
 vtrim_r trim_r vdd 0
 
@@ -30,22 +31,24 @@ vtrim_r trim_r vdd 0
 vin vin_source 0 {vin_level}
 rin vin_source vin 1k
 
-* conditioner, its loop broken between go and gi
-* method: Middlebrook double injection at the break, T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* Voltage injection alone is not used, because the node-x supply gate is as large a
-* capacitance as go's own near crossover, and Tv levels off at +4 dB at 10 GHz.
-xcond vin ia ib iota iout go_drive gi vdd 0 conditioner
-vdrive go_drive go dc 0
-vbreak gi go dc 0 ac 1
-iinject 0 go dc 0 ac 0
+* conditioner, the input loop broken between go and gi, the node-x loop between do and di
+* method: Middlebrook double injection at each break, T = (Tv*Ti - 1)/(Tv + Ti + 2), with
+* the other loop closed
+xcond vin ia ib iota vdd iout go_drive gi do_drive di vdd 0 conditioner
+vdrive0 go_drive go dc 0
+vbreak0 gi go dc 0 ac 0
+iinject0 0 go dc 0 ac 0
+vdrive1 do_drive do dc 0
+vbreak1 di do dc 0 ac 0
+iinject1 0 do dc 0 ac 0
 
 * load
 vlaunch launch 0 0
-xcell launch iout it ic trim vdd out vdd 0 delay_cell
+xcell launch iout gate it ic trim vdd vdd out vdd 0 delay_cell
 
 .control
 set num_threads=1
-save v(go) v(gi) i(vdrive) i(vbreak)
+save v(go) v(gi) v(do) v(di) i(vdrive0) i(vbreak0) i(vdrive1) i(vbreak1)
 
 let margin_least = 1e9
 let unity_at_least = -1
@@ -55,17 +58,28 @@ let failed = 0
 foreach level 0.35 0.6 0.85
   alterparam vin_level = $level
   reset
+  foreach index 0 1
+  if $index eq 0
+    set loop_name = input
+    set node_out = go
+    set node_in = gi
+  else
+    set loop_name = x
+    set node_out = do
+    set node_in = di
+  end
 
   * voltage then current injection
-  alter vbreak acmag = 1
-  alter iinject acmag = 0
+  alter vbreak$index acmag = 1
+  alter iinject$index acmag = 0
   ac dec 40 1 10g
-  let voltage_ratio = -v(go)/v(gi)
+  let voltage_ratio = -v($node_out)/v($node_in)
   set voltage_plot = $curplot
-  alter vbreak acmag = 0
-  alter iinject acmag = 1
+  alter vbreak$index acmag = 0
+  alter iinject$index acmag = 1
   ac dec 40 1 10g
-  let current_ratio = i(vdrive)/i(vbreak)
+  let current_ratio = i(vdrive$index)/i(vbreak$index)
+  alter iinject$index acmag = 0
   let tv = {$voltage_plot}.voltage_ratio
   let loop = (tv*current_ratio - 1)/(tv + current_ratio + 2)
   let loop_db = db(loop)
@@ -76,9 +90,7 @@ foreach level 0.35 0.6 0.85
   end
 
   * The Bode margin holds only if the phase never leads while the gain is above 0 dB.
-  * A lead means that the broken network has right-half-plane poles, as it has while
-  * the Miller capacitor sits on go and keeps the loop from s through the
-  * transconductor closed.
+  * A lead means that the broken network has right-half-plane poles.
   let lead = vecmax(loop_deg*(loop_db gt 0) - 1e3*(loop_db le 0))
   let trusted = lead le 10
 
@@ -88,7 +100,7 @@ foreach level 0.35 0.6 0.85
   meas ac unity_first when loop_db=0 fall=1
   meas ac unity_last when loop_db=0 cross=last
   if unity_first le 0
-    echo "error: no unity-gain crossing at vin = $level"
+    echo "error: no unity-gain crossing at vin = $level, $loop_name loop"
     let failed = 1
   else
     let phase_first = -1e9
@@ -96,7 +108,7 @@ foreach level 0.35 0.6 0.85
     meas ac phase_first find loop_deg at=$&unity_first
     meas ac phase_last find loop_deg at=$&unity_last
     if phase_first lt -1e8
-      echo "error: no phase at the crossing at vin = $level"
+      echo "error: no phase at the crossing at vin = $level, $loop_name loop"
       let failed = 1
     end
     if phase_last lt -1e8
@@ -111,15 +123,16 @@ foreach level 0.35 0.6 0.85
     end
     let unity_mhz = unity/1e6
     if trusted
-      echo "vin $level: gain $&gain_db dB, crossing $&unity_mhz MHz, margin $&margin deg"
+      echo "vin $level, $loop_name loop: gain $&gain_db dB, crossing $&unity_mhz MHz, margin $&margin deg"
     else
-      echo "error: phase leads by $&lead deg above 0 dB at vin = $level (gain $&gain_db dB, crossing $&unity_mhz MHz)"
+      echo "error: phase leads by $&lead deg above 0 dB at vin = $level, $loop_name loop (gain $&gain_db dB, crossing $&unity_mhz MHz)"
       let failed = 1
     end
     if margin lt margin_least
       let margin_least = margin
       let unity_at_least = unity_mhz
     end
+  end
   end
 end
 

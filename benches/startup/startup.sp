@@ -12,7 +12,9 @@ rsupply supply_source vdd 1
 iref vdd iref pwl(0 0 100n 10u)
 rref vdd iref 10meg
 cref vdd iref 0.1p
-xbias iref ia_s ia_r ib_s ib_r it_s it_r iota_s iota_r ic_s ic_r vdd 0 bias_mirror
+xbias iref vdd ia_s ia_r ib_s ib_r it_s it_r iota_s iota_r ic_s ic_r vdd 0 bias_mirror
+
+* the reference path starts with the supply, as during reset
 
 * inputs at the calibration levels
 vin_s vin_s_source 0 0.85
@@ -34,55 +36,27 @@ rcode4 0 d4 1k
 rcode5 vdd d5 1k
 
 xcore vin_s vin_r launch_s launch_r ia_s ia_r ib_s ib_r iota_s iota_r it_s it_r ic_s ic_r
-+ d0 d1 d2 d3 d4 d5 vdd out_s out_r gx_s gx_s gx_r gx_r vdd 0 core
-
-* replica of the ictrl diode for its i/gm
-vreplica replica 0 0
-xreplica replica replica 0 0 sg13_lv_nmos w=2u l=0.5u ng=2
++ d0 d1 d2 d3 d4 d5 vdd out_s out_r gx_s gx_s dx_s dx_s gx_r gx_r dx_r dx_r vdd 0 core
 
 .control
 set num_threads=1
-save v(vdd) v(xcore.iout_s) v(xcore.iout_r) v(xcore.xcs.x) v(xcore.xcr.x) i(vreplica)
+save v(vdd) i(vsupply) v(xcore.xcs.x) v(xcore.xcr.x) @n.xcore.xds.xk.nsg13_lv_nmos[ids] @n.xcore.xdr.xk.nsg13_lv_nmos[ids]
 tran 1n 2.5u
-set transient = $curplot
 
+* starving currents of both cells, each within 1% of its final value
+let ramp_s = @n.xcore.xds.xk.nsg13_lv_nmos[ids]
+let ramp_r = @n.xcore.xdr.xk.nsg13_lv_nmos[ids]
 let last = length(time) - 1
-let final_s = v(xcore.iout_s)[last]
-let final_r = v(xcore.iout_r)[last]
+let final_s = ramp_s[last]
+let final_r = ramp_r[last]
 let headroom_s = v(vdd)[last] - v(xcore.xcs.x)[last]
 let headroom_r = v(vdd)[last] - v(xcore.xcr.x)[last]
 let t_90 = -1
 meas tran t_90 when v(vdd)=$&vdd_90 rise=1
 
-* 1% of current is 0.01*i/gm of the ictrl diode, from a replica diode's ops at final +-0.5 mv
-let step = 1e-3
-let below_s = final_s - step/2
-let above_s = final_s + step/2
-let below_r = final_r - step/2
-let above_r = final_r + step/2
-set below_s = $&below_s
-set above_s = $&above_s
-set below_r = $&below_r
-set above_r = $&above_r
-alter vreplica dc = $below_s
-op
-set current_below_s = $&i(vreplica)
-alter vreplica dc = $above_s
-op
-set current_above_s = $&i(vreplica)
-alter vreplica dc = $below_r
-op
-set current_below_r = $&i(vreplica)
-alter vreplica dc = $above_r
-op
-set current_above_r = $&i(vreplica)
-setplot $transient
-let tolerance_s = 0.01*step*($current_above_s + $current_below_s)/2/($current_above_s - $current_below_s)
-let tolerance_r = 0.01*step*($current_above_r + $current_below_r)/2/($current_above_r - $current_below_r)
-
 * last time outside the band
-let late_s = vecmax(time*(abs(v(xcore.iout_s) - final_s) gt tolerance_s))
-let late_r = vecmax(time*(abs(v(xcore.iout_r) - final_r) gt tolerance_r))
+let late_s = vecmax(time*(abs(ramp_s - final_s) gt 0.01*abs(final_s)))
+let late_r = vecmax(time*(abs(ramp_r - final_r) gt 0.01*abs(final_r)))
 let settle = late_s
 if late_r gt settle
   let settle = late_r
@@ -95,20 +69,22 @@ let headroom_mv = 1e3*headroom_s
 if headroom_r lt headroom_s
   let headroom_mv = 1e3*headroom_r
 end
-let band_s_uv = 1e6*tolerance_s
-let band_r_uv = 1e6*tolerance_r
+let final_s_ua = 1e6*final_s
+let final_r_ua = 1e6*final_r
 let late_s_ns = late_s*1e9
 let late_r_ns = late_r*1e9
-echo "ictrl final $&final_s v and $&final_r v, bands $&band_s_uv uv and $&band_r_uv uv"
-echo "last outside the band at $&late_s_ns ns and $&late_r_ns ns"
+let peak_ma = -1e3*vecmin(i(vsupply))
+let final_ma = -1e3*i(vsupply)[last]
+echo "ramp currents $&final_s_ua ua and $&final_r_ua ua, last outside 1% at $&late_s_ns ns and $&late_r_ns ns"
+echo "supply current peak $&peak_ma ma, settled $&final_ma ma"
 if settle gt time[last] - 200n
   echo "outputs still outside the band near the end of the run, so settle_ns is a lower bound"
 end
 
-if t_90 gt 0
+if (t_90 gt 0) & (final_s gt 0) & (final_r gt 0)
   echo "settle_ns = $&settle_ns"
 else
-  echo "error: the supply never reached 90%"
+  echo "error: the supply never reached 90%, or a cell carries no current"
 end
 echo "x_headroom_mv = $&headroom_mv"
 .endc
