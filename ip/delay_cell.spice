@@ -1,17 +1,17 @@
 .subckt delay_cell LAUNCH ICTRL GATE IT IC ITRIM ON DUMP OUT VDD VSS
 
 * output mirror
-* units of 0.8 um by 4 um, 50 in the diode and 64 at the output; the trim dac adds up to 63
-* more on gate, so code 32 gives a gain near 1.9, which the conditioner's offset in 1/iout
+* units of 0.8 um by 4 um, 39 in the diode and 64 at the output; the trim dac adds up to 63
+* more on gate, so code 32 gives a gain near 2.5, which the conditioner's offset in 1/iout
 * asks for. the 96 units at code 32 match to about 0.24% and stay saturated at the
 * conditioner's 59 ua (ss_cold, 0.35 v)
-XMI DD ICTRL VSS VSS sg13_lv_nmos w=40u l=4u ng=50
+XMI DD ICTRL VSS VSS sg13_lv_nmos w=31.2u l=4u ng=39
 XMO MD GATE VSS VSS sg13_lv_nmos w=51.2u l=4u ng=64
 
 * diode cascode, xk's density, so the diode drain follows the output drains. the units lose
 * about 0.3% of current per 10 mv of drain voltage. a diode stacked for area bent the gain
 * by 2% over the input range, so the diode is a single row
-XKD ICTRL IC DD VSS sg13_lv_nmos w=100u l=0.5u ng=10
+XKD ICTRL IC DD VSS sg13_lv_nmos w=80u l=0.5u ng=8
 
 * output filter
 * the gates on gate already hold 2.9 pf, enough for the kt/c, so the mim is small. xrf sets

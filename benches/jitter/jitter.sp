@@ -4,7 +4,6 @@ anstel delay jitter estimate at mid-input from .noise
 .options sparse
 
 .csparam ramp_start={vdd - 0.003}
-.csparam kelvin={temper + 273.15}
 
 vdd vdd 0 {vdd}
 
@@ -46,6 +45,9 @@ xcell launch iout gate it ic trim vdd dump out vdd 0 delay_cell
 vsense vdd dump 0
 hsense sense 0 vsense 1
 
+* absolute temperature, read after the operating point
+bkelvin kelvin 0 v=temper+273.15
+
 * probe for the capacitance on the output mirror's gate, driven only in its own ac run
 iprobe 0 gate dc 0 ac 0
 
@@ -55,16 +57,17 @@ set sqrnoise
 
 * starving current, then its noise and that of the trip level with the launch idle
 op
+let kelvin = v(kelvin)
+set kelvin = $&kelvin
 let current = i(vsense)
 set current = $&current
 noise v(sense) vin dec 100 1k 10g 1
+setplot previous
 set current_plot = $curplot
-setplot previous
 noise v(it) vin dec 100 1k 10g 1
+setplot previous
 set trip_plot = $curplot
-setplot previous
 noise v(gate) vin dec 100 1k 10g 1
-setplot previous
 set gate_total_plot = $curplot
 
 * ramp time and slope, from 3 mv below the rail to the trip level
@@ -93,7 +96,7 @@ let scale_ps = 1e12*$ramp_time/$current
 
 let spectrum = window*onoise_spectrum
 let heights = (spectrum[1,points-1] + spectrum[0,points-2])/2
-let current_ps = scale_ps*sqrt(sum(bins*heights))
+let current_ps = scale_ps*sqrt(mean(bins*heights)*(points-1))
 
 * device groups of the conditioner and the cell
 let loop = onoise_n.xcond.xm1.nsg13_lv_pmos + onoise_n.xcond.xm2.nsg13_lv_pmos
@@ -104,8 +107,15 @@ let copy = copy + onoise_n.xcond.xmpc.nsg13_lv_pmos + onoise_n.xcond.xmkc.nsg13_
 let copy = copy + onoise_n.xcond.xn1.nsg13_lv_nmos + onoise_n.xcond.xn2.nsg13_lv_nmos
 let copy = copy + onoise_n.xcond.xrn1.nr1 + onoise_n.xcond.xrn2.nr1
 let transconductor = onoise_n.xcond.xi1.nsg13_lv_nmos + onoise_n.xcond.xi2.nsg13_lv_nmos
-let transconductor = transconductor + onoise_n.xcond.xl1.nsg13_lv_pmos
-let transconductor = transconductor + onoise_n.xcond.xl2.nsg13_lv_pmos
+let transconductor = transconductor + onoise_n.xcond.xps1.nsg13_lv_pmos
+let transconductor = transconductor + onoise_n.xcond.xps2.nsg13_lv_pmos
+let transconductor = transconductor + onoise_n.xcond.xpc1.nsg13_lv_pmos
+let transconductor = transconductor + onoise_n.xcond.xpc2.nsg13_lv_pmos
+let transconductor = transconductor + onoise_n.xcond.xnm1.nsg13_lv_nmos
+let transconductor = transconductor + onoise_n.xcond.xnm2.nsg13_lv_nmos
+let transconductor = transconductor + onoise_n.xcond.xrm1.nr1 + onoise_n.xcond.xrm2.nr1
+let transconductor = transconductor + onoise_n.xcond.xpb.nsg13_lv_pmos
+let transconductor = transconductor + onoise_n.xcond.xns.nsg13_lv_nmos + onoise_n.xcond.xrc.nr1
 let transconductor = transconductor + onoise_n.xcond.xt1.nsg13_lv_nmos
 let transconductor = transconductor + onoise_n.xcond.xt2.nsg13_lv_nmos
 let transconductor = transconductor + onoise_n.xcond.xnb.nsg13_lv_nmos + onoise_n.xcond.xrd.nr1
@@ -118,9 +128,10 @@ let rest = onoise_spectrum - loop - node_x - copy - transconductor - resistor - 
 foreach group loop node_x copy transconductor resistor diode filter output rest
   let spectrum = window*$group
   let heights = (spectrum[1,points-1] + spectrum[0,points-2])/2
-  let share_ps = scale_ps*sqrt(abs(sum(bins*heights)))
+  let share_ps = scale_ps*sqrt(abs(mean(bins*heights)*(points-1)))
   echo "share $group: $&share_ps ps"
 end
+set current_ps = $&current_ps
 
 * trip level, r_t's thermal share on its own line
 setplot $trip_plot
@@ -130,27 +141,30 @@ let points = length(frequency)
 let bins = frequency[1,points-1] - frequency[0,points-2]
 let spectrum = window*onoise_spectrum
 let heights = (spectrum[1,points-1] + spectrum[0,points-2])/2
-let trip_ps = 1e12*sqrt(sum(bins*heights))/$slope
+let trip_ps = 1e12*sqrt(mean(bins*heights)*(points-1))/$slope
 let spectrum = window*onoise_n.xcell.xrt.nr1
 let heights = (spectrum[1,points-1] + spectrum[0,points-2])/2
-let trip_rt_ps = 1e12*sqrt(sum(bins*heights))/$slope
+let trip_rt_ps = 1e12*sqrt(mean(bins*heights)*(points-1))/$slope
 echo "share trip level: $&trip_ps ps, of which r_t $&trip_rt_ps ps"
+set trip_ps = $&trip_ps
 
 * output mirror gate, unweighted, beside kt/c of the filter capacitor and the gates on it
 setplot $gate_total_plot
 let gate_uv = 1e6*sqrt(onoise_total)
+set gate_uv = $&gate_uv
+save v(gate)
 alter iprobe acmag = 1
 alter vin acmag = 0
 ac lin 1 1g 1g
-let gate_farad = 1/(2*pi*1e9*abs(v(gate)[0]))
-let ktc_uv = 1e6*sqrt(1.380649e-23*kelvin/gate_farad)
+let gate_farad = 1/(2*pi*1e9*abs(v(gate)))
+let ktc_uv = 1e6*sqrt(1.380649e-23*$kelvin/gate_farad)
 let gate_pf = 1e12*gate_farad
-echo "gate noise $&gate_uv uv rms (1 khz to 10 ghz), kt/c $&ktc_uv uv of $&gate_pf pf"
+echo "gate noise $gate_uv uv rms (1 khz to 10 ghz), kt/c $&ktc_uv uv of $&gate_pf pf"
 
-let jitter_ps = sqrt(current_ps^2 + trip_ps^2)
+let jitter_ps = sqrt($current_ps^2 + $trip_ps^2)
 let ramp_ns = 1e9*$ramp_time
 let current_ua = 1e6*$current
-echo "ramp $&ramp_ns ns, current $&current_ua ua, current term $&current_ps ps, trip term $&trip_ps ps"
+echo "ramp $&ramp_ns ns, current $&current_ua ua, current term $current_ps ps, trip term $trip_ps ps"
 if $valid
   echo "jitter_ps = $&jitter_ps"
 else
