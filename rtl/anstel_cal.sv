@@ -5,7 +5,7 @@ module anstel_cal #(
   parameter int unsigned SETTLE2 = 4,
   parameter int unsigned SETTLE1 = 3,
   parameter int unsigned SETTLE0 = 3,
-  parameter int unsigned VALID_DELAY = 60
+  parameter int unsigned VALID_DELAY = 21
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -94,8 +94,8 @@ module anstel_cal #(
     end
 
   // input settling after the selector turns to vin
-  // The conditioner's loop slews its 2.4 pF Miller capacitor, so a full-range input
-  // step takes about 1 us to settle to 0.1% of span.
+  // A full-range input step settles to 0.1% of span in about 400 ns, so valid waits
+  // that long plus one cycle.
   logic [6:0] hold;
 
   always_ff @(posedge clk or negedge run)

@@ -106,16 +106,18 @@ foreach level 0.35 0.6 0.85
     let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xmx.nsg13_lv_pmos[ids])
     let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xmp.nsg13_lv_pmos[ids])
     let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xmpc.nsg13_lv_pmos[ids])
-    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xl1.nsg13_lv_pmos[ids])
-    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xl2.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xps1.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xps2.nsg13_lv_pmos[ids])
+    let conditioner = conditioner + abs(@n.xconverter.xcore.xcs.xpb.nsg13_lv_pmos[ids])
     let conditioner_r = 0
     let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xm1.nsg13_lv_pmos[ids])
     let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xm4.nsg13_lv_pmos[ids])
     let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xmx.nsg13_lv_pmos[ids])
     let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xmp.nsg13_lv_pmos[ids])
     let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xmpc.nsg13_lv_pmos[ids])
-    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xl1.nsg13_lv_pmos[ids])
-    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xl2.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xps1.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xps2.nsg13_lv_pmos[ids])
+    let conditioner_r = conditioner_r + abs(@n.xconverter.xcore.xcr.xpb.nsg13_lv_pmos[ids])
     let comparator = 0
     let comparator = comparator + abs(@n.xconverter.xcore.xds.xcla.nsg13_lv_pmos[ids])
     let comparator = comparator + abs(@n.xconverter.xcore.xds.xclb.nsg13_lv_pmos[ids])
