@@ -5,7 +5,7 @@ module anstel_cal #(
   parameter int unsigned SETTLE2 = 4,
   parameter int unsigned SETTLE1 = 3,
   parameter int unsigned SETTLE0 = 3,
-  parameter int unsigned VALID_DELAY = 21
+  parameter int unsigned VALID_DELAY = 25
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -94,7 +94,7 @@ module anstel_cal #(
     end
 
   // input settling after the selector turns to vin
-  // A full-range input step settles to 0.1% of span in about 400 ns, so valid waits
+  // A full-range input step settles to 0.1% of span in 475 ns at most (ss_cold), so valid waits
   // that long plus one cycle.
   logic [6:0] hold;
 

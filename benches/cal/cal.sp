@@ -16,7 +16,7 @@ iref vdd iref pwl(0 0 100n 10u)
 * conversion schedule
 * The input step is placed for the logic's VALID_DELAY, 10 periods after the first
 * valid conversion, because a source cannot wait for VALID. The measures check it.
-.param valid_cycles=21
+.param valid_cycles=25
 .param done_time=1.605u
 .param step_time={done_time + (valid_cycles + 11) * 20e-9 + 15e-9}
 

@@ -23,7 +23,7 @@ RUN = ROOT / "benches/cal_logic/cal_logic.sp"
 TARGETS = [32, 0, 1, 31, 33, 63, 64, 17]
 PERIOD = 20e-9
 MAX_CAL_CYCLES = 40
-VALID_CYCLES = 21
+VALID_CYCLES = 25
 MAX_SKEW_PS = 100
 NAMES = ["t_edge", "t_release", "t_done", "t_cal", "t_valid", "code_reset", "cal_reset",
          "code_done", "code_end", "done_end", "valid_end", "cal_end"]
