@@ -185,3 +185,176 @@ Second review
      - The conditioner has no V_Y node. R runs from node S to ground, and M2 feeds it
        directly, so the transconductor and node X form one loop, which has break ports.
      - stability bench.
+   * - 20
+     - Node B's pole was sized at the cold corner but is slowest when hot, so a code step
+       would need 41 to 47 cycles at ff_hot.
+     - fixed
+     - The trim acts on the delay cells' output mirrors, not on the loop, so a code step
+       does not wait for node B. I_B is 20 uA.
+     - conditioner bench (own row code_settling): 1.1 ns to 2.5 ns to 0.1 code after a
+       31-to-32 step (signoff sim, commit c0d57bd); cal_cycles in CI.
+   * - 21
+     - Loop devices of very different lengths leave a threshold term that moves the span
+       with temperature.
+     - fixed
+     - M1 and M4 share length and finger width (3.2 um, 10 um fingers), as do M2 and M3
+       (0.5 um, 10 um fingers). No term is left on purpose.
+     - loop-alone sweep at tt: the span term moved -5.2% at -20 C and +4.4% at 85 C, R's
+       own coefficient included (not committed; the drift bench comes with the next step).
+   * - 22
+     - A reset release on a CLK edge makes the cycle count depend on event order.
+     - fixed
+     - The logic synchronises rst_n with two flip-flops; the cal deck releases rst_n half a
+       period after the 1 us minimum.
+     - cal_cycles in CI; cal_logic bench (own row search_boundary).
+
+Review of the first cut
+-----------------------
+
+The first cut's measured figures raised the findings below. Results name the run that
+gave them: single-bench `signoff sim` runs on the schematic at the commit named, before
+the CI run of these sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - 23
+     - The transconductor closed its loop through node X and M2, so its Miller current
+       flowed through the translinear loop; 460 ns to 666 ns to 1% after 10 mV.
+     - high
+     - Separate input loop: a degenerated NMOS pair folded into PMOS cascodes drives a
+       self-cascoded XMP/XMK into R; a copy and an NMOS mirror sink I_LIN at node D; node D
+       drives the node-X device. Compensation at XMP's gate to the supply, so no
+       compensation current reaches M2.
+     - conditioner bench: 199 ns to 258 ns to 1% (signoff sim, commit c0d57bd), still over
+       92 ns and listed; stability bench: input loop 63 to 71 degrees, node-X loop 61 to 74
+       degrees.
+   * - 24
+     - Weak-inversion loop currents of 4 uA to 8 uA, scaled by 13, gave 8.5 ps of jitter.
+     - high
+     - I_A and I_B of 20 uA, I_LIN of 15 uA and I_OUT of 35 uA at 0.6 V, mirror gain near
+       2.5, RC output filter in the cell.
+     - jitter bench at tt: 3.64 ps (27 C) and 3.79 ps (85 C), estimate, met (signoff sim,
+       commit c0d57bd).
+   * - 25
+     - The output mirror's drain followed the supply; a 50 mV step moved the span by 2.6%
+       to 5.5%.
+     - high
+     - Cascode XK between the mirror and the steering pair, and a diode cascode XKD, in the
+       delay cell.
+     - supply bench in CI; the row stays listed until the supply-step budget's other lines
+       are built.
+   * - 26
+     - The cells' small devices set the span under mismatch (1.90 ns to 2.21 ns).
+     - high
+     - Output mirror and DAC units of 3.2 um2 each (96 at code 32); bias sinks of 400 um2
+       and 200 um2. The conditioner's copy, fold and loop devices are still below their
+       shares.
+     - linearity at tt, 10 seeds: 1.58 ns to 2.38 ns (signoff sim, commit b592929), missed
+       and listed.
+   * - 27
+     - The untrimmed spread forced DAC steps of 0.8% to 1.6%.
+     - medium
+     - Cascoded output mirror; the DAC range is set again once the corner and crossing
+       spread of the new circuit is measured.
+     - span_untrimmed in CI; at tt 0.12% at code 32.
+   * - 28
+     - Node X sat 60 mV to 80 mV below the supply, so MX ran in weak-inversion triode at
+       1600 um.
+     - high
+     - MX is 10 um by 0.13 um, driven from node D with a large gate drive, with Z at VDD.
+     - conditioner bench: x_headroom 64.8 mV (ss_cold) to 86.4 mV (ff_hot), met; node-X
+       loop 61 to 74 degrees.
+   * - 29
+     - The reference path drew 100 uA while converting.
+     - high
+     - The bias mirror switches the reference branches off while CAL is low, and the
+       reference conditioner's EN clamps its gates to the rails.
+     - power bench at tt: the reference conditioner draws 0.004 uA with CAL low; power
+       0.495 mW at 0.35 V, met.
+   * - 30
+     - The supply current surged to 5.3 mA while the loop slewed.
+     - medium
+     - Slewing is bounded by the input loop's own compensation node; the peak is printed.
+     - startup bench: 2.64 mA at tt and 3.79 mA at ss_cold after the supply ramp
+       (reported).
+   * - 31
+     - The span-mismatch table booked one cell's spread where the span error is the
+       difference of two cells.
+     - medium
+     - Pair-difference budget; bias sinks and output units sized from it. Loop devices,
+       copies and trip pair not yet.
+     - span_mismatch, as under finding 26.
+   * - 32
+     - A current copy cannot be both matched and fast at these currents.
+     - high
+     - The copy is small (20 um2 and 50 um2 self-cascode, 20 um2 mirror with 0.2 V of
+       degeneration) and fast; its matching share is left to the next step.
+     - input_settling and span_mismatch as above; stability met.
+   * - 33
+     - A mirror-diode pole cannot be fast enough for settling and slow enough for jitter.
+     - medium
+     - RC filter (3.8 kohm rppd, 0.2 pF cap_cmim plus 2.9 pF of gates) between the diode
+       and the output mirror, set for jitter; input_settling listed with its figure.
+     - jitter met; input_settling listed.
+   * - 34
+     - A copy of MP with its drain at a fixed level bends the transfer.
+     - medium
+     - Self-cascoded XMP/XMK and copy, so both lower devices see one drain voltage.
+     - loop-alone sweep: the copy's INL 0.01% to 0.08% (0.26% to 0.52% before); inl at tt
+       0.19%, inl_mismatch 0.35% (signoff sim, commit b592929).
+   * - 35
+     - A later reset calibrates against a cold reference path.
+     - medium
+     - RST_N must be held low for 1 us on every assertion (README, Use).
+     - not run yet: the reset-and-recalibrate run is listed in signoff/pending.
+   * - 36
+     - The span drifts with temperature after one calibration, with 10.5 mV left around the
+       loop on purpose.
+     - medium
+     - M1 and M4 paired exactly.
+     - not run yet: the drift bench comes with the next step.
+   * - 37
+     - The output filter's noise is its own kT/C, not the diode's shot noise.
+     - high
+     - Output mirror units near 10 uA per square (g_m/I about 10.7 /V), 3.1 pF on the gate
+       in all.
+     - jitter bench: gate node 124 uV rms against kT/C of 36.6 uV for 3.09 pF at 27 C; the
+       gate figure includes the conditioner's filtered noise.
+   * - 38
+     - The filter's time constant has a floor set by the gates it drives.
+     - medium
+     - Small output devices (307 um2 with the DAC), 3.8 kohm in series; tau 22 ns to 34 ns
+       over current and corners in a block run; VALID from the measured settling.
+     - conditioner bench: full-range step to 0.1% of span in 376 ns to 475 ns (own row
+       full_settling, 480 ns).
+   * - 39
+     - Node Z below VDD leaves the A and B sinks no headroom.
+     - high
+     - Z at VDD; cascoded A and B sinks of 400 um2 in the bias mirror.
+     - conditioner bench: the A and B sinks keep 61.9 mV at ss_cold and 78.6 mV at tt
+       (signoff sim, commit c0d57bd); saturation_margin is listed for XMK.
+   * - 40
+     - The power budget was summed at 0.6 V.
+     - medium
+     - Power taken at 0.35 V with a block breakdown and the ramp current at three inputs.
+     - power bench at tt: 0.495 mW at 0.35 V; ramp 127 uA, 86 uA and 65 uA at 0.35 V, 0.6 V
+       and 0.85 V.
+   * - 41
+     - Wide single fingers leave the model's fitted range; uncascoded A and B sinks break
+       the supply step.
+     - high
+     - Every device in fingers of 10 um or less, pairs with equal finger widths; A and B
+       sinks cascoded.
+     - supply row in CI, listed.
+   * - 42
+     - M4's higher inversion level makes the span drift with temperature.
+     - medium
+     - Loop levels chosen from a loop-alone sweep printing INL; the drift is printed there.
+     - loop-alone sweep as under finding 21; the drift row comes with the next step.
