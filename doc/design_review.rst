@@ -248,8 +248,8 @@ the CI run of these sources.
      - high
      - Cascode XK between the mirror and the steering pair, and a diode cascode XKD, in the
        delay cell.
-     - supply bench in CI; the row stays listed until the supply-step budget's other lines
-       are built.
+     - supply bench: 0.14% (ss_cold), 0.48% (tt) and 0.60% (ff_hot) for 50 mV, met
+       (signoff sim, commit 3cb92d2).
    * - 26
      - The cells' small devices set the span under mismatch (1.90 ns to 2.21 ns).
      - high
@@ -352,7 +352,7 @@ the CI run of these sources.
      - high
      - Every device in fingers of 10 um or less, pairs with equal finger widths; A and B
        sinks cascoded.
-     - supply row in CI, listed.
+     - supply bench as under finding 25, met.
    * - 42
      - M4's higher inversion level makes the span drift with temperature.
      - medium
