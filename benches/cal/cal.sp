@@ -17,7 +17,7 @@ iref vdd iref pwl(0 0 100n 10u)
 * The input step is placed for the logic's VALID_DELAY, 10 periods after the first
 * valid conversion, because a source cannot wait for VALID. The measures check it.
 .param valid_cycles=25
-.param done_time=1.605u
+.param done_time=2.01u
 .param step_time={done_time + (valid_cycles + 11) * 20e-9 + 15e-9}
 
 * The conversion at 0.85 V waits as long as VALID does after DONE, because the input
@@ -42,9 +42,10 @@ vclk_cal clk_cal_source 0 pulse(0 {vdd} 7n 100p 100p 9.9n 20n)
 rclk_cal clk_cal_source clk_cal 50
 
 * reset
-* The supply pin passes 90% about 50 ps after its source does at 90 ns, so the reset
-* edge is centred on 1.09005 us for the shortest hold the datasheet allows.
-vreset reset_source 0 pwl(0 0 1.0900u 0 1.0901u {vdd})
+* The IREF pin settles about 330 ns after the supply ramp at tt, so reset is released
+* 1 us after 495 ns, centred between two CLK edges; the deck prints the hold from the
+* later of the supply and IREF settling.
+vreset reset_source 0 pwl(0 0 1.4950u 0 1.4951u {vdd})
 rreset reset_source rst_n 50
 
 xlogic clk rst_n cmp trim0 trim1 trim2 trim3 trim4 trim5 cal done valid vdd 0 cal_logic

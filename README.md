@@ -82,10 +82,18 @@ some 35 minutes a corner under that load) and the 64-code sweep are the longest 
 
 ## Use
 
-Hold `rst_n` low for at least 1 us after VDD and IREF are valid. The search then takes 26
-clock cycles, raises DONE and lowers CAL, and the selector passes VIN. VALID rises 60 cycles
-after DONE, because the conditioner needs about 1 us to settle after a full-range input
-step; conversions before VALID are not valid.
+Hold `rst_n` low for at least 1 us after VDD and IREF have settled, and for at least 1 us
+on every later assertion. The reference path (its conditioner, delay cell and bias
+branches) runs only while CAL is high, so after a reset it needs that time to start before
+the first decision. The search then takes at most 34 clock cycles, raises DONE and lowers
+CAL, and the selector passes VIN while the reference path powers down. VALID rises 25
+cycles after DONE, once a full-range input step has settled to 0.1% of span (475 ns at
+most, at ss_cold); conversions before VALID are not valid.
+
+After VALID, a step at the input reaches 1% of its change in the delay after about 200 ns
+to 260 ns, because the output filter that holds the jitter within 4 ps sets the input's
+bandwidth. A conversion within that time after an input step lies between the old and new
+delays.
 
 | Port | Direction | Use |
 |---|---|---|
