@@ -2,7 +2,7 @@
 + CAL CMP DOUT
 
 * the reference branches run only while cal is high
-XBIAS IREF CAL IA_S IA_R IB_S IB_R IT_S IT_R IOTA_S IOTA_R IC_S IC_R VDD VSS bias_mirror
+XBIAS IREF CAL IA_S IA_R IB_S IB_R IT_S IT_R IOTA_S IOTA_R IC_S IC_R NG NG VDD VSS bias_mirror
 
 * input selectors; the reference one is held on vreflo
 XCALB CALB CAL VDD VSS sg13g2_inv_1

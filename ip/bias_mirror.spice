@@ -1,23 +1,26 @@
-.subckt bias_mirror IREF CAL IA_S IA_R IB_S IB_R IT_S IT_R IOTA_S IOTA_R IC_S IC_R VDD VSS
+.subckt bias_mirror IREF CAL IA_S IA_R IB_S IB_R IT_S IT_R IOTA_S IOTA_R IC_S IC_R NGO NGI VDD VSS
 
 * reference diode in a loop with the gate-line follower
 * ng carries about 2500 um2 of gate, which a plain diode would take microseconds to charge.
-* xnf drives the line and the reference xnr senses the error at iref.
+* xnf drives the line and the reference xnr senses the error at iref. the loop closes
+* through the port pair ngo (follower output) and ngi (the gate line), which the level
+* above joins; ng is the gate line
 * the nmos mirror unit is 5 um by 20 um for 5 ua, 0.3 v overdrive at ss_cold
-XNR RM NG VSS VSS sg13_lv_nmos w=10u l=20u ng=2
+XNR RM NGI VSS VSS sg13_lv_nmos w=10u l=20u ng=2
 XNRC IREF NC RM VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XNF VDD IREF NG VSS sg13_lv_nmos w=10u l=0.5u ng=2
-XNFL NG NG VSS VSS sg13_lv_nmos w=1.45u l=2.7u ng=1
+XNF VDD IREF NGO VSS sg13_lv_nmos w=10u l=0.5u ng=2
+XNFL NGO NGO VSS VSS sg13_lv_nmos w=1.45u l=2.7u ng=1
 
 * xpfd only conducts when iref falls far below ng, and pulls an overshoot down
-XPFD VSS IREF NG VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XPFD VSS IREF NGO VDD sg13_lv_pmos w=2u l=0.5u ng=1
 
-* loop compensation, 45 kohm and 1.2 pf, about 55 degrees of phase margin at tt
-XRZ IREF RZ VSS rppd w=0.5u l=86u
-XCZ RZ VSS cap_cmim w=28u l=28u
+* loop compensation, 58 kohm and 1.5 pf: 78, 74 and 67 degrees at ss_cold, tt and ff_hot,
+* crossing near 3 mhz (stability bench). 45 kohm and 1.2 pf gave 66, 60 and 53 degrees
+XRZ IREF RZ VSS rppd w=0.5u l=110u
+XCZ RZ VSS cap_cmim w=32u l=32u
 
 * pmos reference, one nmos unit cascoded like xnr so the pmos side ignores the supply
-XNPF NP NG VSS VSS sg13_lv_nmos w=5u l=20u ng=1
+XNPF NP NGI VSS VSS sg13_lv_nmos w=5u l=20u ng=1
 XNPFC PP NC NP VSS sg13_lv_nmos w=10u l=0.5u ng=2
 XPPB PR PP VDD VDD sg13_lv_pmos w=10u l=2u ng=2
 XPPC PP PG PR VDD sg13_lv_pmos w=20u l=0.5u ng=4
@@ -25,11 +28,11 @@ XPPC PP PG PR VDD sg13_lv_pmos w=20u l=0.5u ng=4
 * cascode gates
 * pg sits about 0.2 v below the pmos diode level and nc 0.175 v above ng at ss_cold, which
 * leaves 60 mv on both devices of the 20 ua sinks at 0.5 v
-XNQ PG NG VSS VSS sg13_lv_nmos w=5u l=40u ng=1
+XNQ PG NGI VSS VSS sg13_lv_nmos w=5u l=40u ng=1
 XRP PY PG VSS rppd w=0.5u l=146u
 XPQ PY PY VDD VDD sg13_lv_pmos w=5u l=2u ng=1
 XPNB NC PY VDD VDD sg13_lv_pmos w=4.2u l=2u ng=1
-XRN NC NG VSS rppd w=0.5u l=138u
+XRN NC NGI VSS rppd w=0.5u l=138u
 XCNC NC VSS cap_cmim w=18u l=18u
 
 * start-up, lifts nc while iref is high and xnrc is still off
@@ -51,24 +54,24 @@ XNH2 GD CALB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 * sinks, 400 um2 for 20 ua and 200 um2 for it
 * the reference branches are switched off while cal is low, their inner nodes then resting
 * at the rail of their mirror. the signal side carries the same switches tied on
-XNA1B NA1 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNA1B NA1 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
 XNA1C MA1 NC NA1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
 XNA1S IA_S VDD MA1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XNA2B NA2 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNA2B NA2 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
 XNA2C MA2 NC NA2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
 XNA2S IA_R CALD MA2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
-XNB1B NB1 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNB1B NB1 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
 XNB1C MB1 NC NB1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
 XNB1S IB_S VDD MB1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XNB2B NB2 NG VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNB2B NB2 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
 XNB2C MB2 NC NB2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
 XNB2S IB_R CALD MB2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
-XNT1B NT1 NG VSS VSS sg13_lv_nmos w=10u l=20u ng=2
+XNT1B NT1 NGI VSS VSS sg13_lv_nmos w=10u l=20u ng=2
 XNT1C MT1 NC NT1 VSS sg13_lv_nmos w=20u l=0.5u ng=4
 XNT1S IT_S VDD MT1 VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XNT2B NT2 NG VSS VSS sg13_lv_nmos w=10u l=20u ng=2
+XNT2B NT2 NGI VSS VSS sg13_lv_nmos w=10u l=20u ng=2
 XNT2C MT2 NC NT2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
 XNT2S IT_R CALD MT2 VSS sg13_lv_nmos w=20u l=0.13u ng=4
 

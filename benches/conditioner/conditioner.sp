@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * bias, reference branches off as after calibration
 iref vdd iref 10u
 vcal cal 0 0
-xbias iref cal ia ia_r ib ib_r it it_r iota iota_r ic ic_r vdd 0 bias_mirror
+xbias iref cal ia ia_r ib ib_r it it_r iota iota_r ic ic_r ng ng vdd 0 bias_mirror
 vsink_a ia_r vdd 0
 vsink_b ib_r vdd 0
 vsink_t it_r vdd 0

@@ -1,4 +1,4 @@
-anstel conditioner loop gain at its break ports over the input range
+anstel conditioner and bias mirror loop gains at their break ports over the input range
 
 .param vin_level=0.6
 
@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * bias
 iref vdd iref 10u
 vcal cal 0 0
-xbias iref cal ia ia_r ib ib_r it it_r iota iota_r ic ic_r vdd 0 bias_mirror
+xbias iref cal ia ia_r ib ib_r it it_r iota iota_r ic ic_r ngo_drive ngi vdd 0 bias_mirror
 vsink_a ia_r vdd 0
 vsink_b ib_r vdd 0
 vsink_t it_r vdd 0
@@ -42,15 +42,22 @@ vdrive1 do_drive do dc 0
 vbreak1 di do dc 0 ac 0
 iinject1 0 do dc 0 ac 0
 
+* the bias mirror's gate-line loop, broken between the follower's output ngo and the gate
+* line ngi. it does not depend on the input, and is measured at each level all the same
+vdrive2 ngo_drive ngo dc 0
+vbreak2 ngi ngo dc 0 ac 0
+iinject2 0 ngo dc 0 ac 0
+
 * load
 vlaunch launch 0 0
 xcell launch iout gate it ic trim vdd vdd out vdd 0 delay_cell
 
 .control
 set num_threads=1
-save v(go) v(gi) v(do) v(di) i(vdrive0) i(vbreak0) i(vdrive1) i(vbreak1)
+save v(go) v(gi) v(do) v(di) v(ngo) v(ngi) i(vdrive0) i(vbreak0) i(vdrive1) i(vbreak1) i(vdrive2) i(vbreak2)
 
 let margin_least = 1e9
+let bias_least = 1e9
 let unity_at_least = -1
 let gain_least = 1e9
 let failed = 0
@@ -58,15 +65,21 @@ let failed = 0
 foreach level 0.35 0.6 0.85
   alterparam vin_level = $level
   reset
-  foreach index 0 1
+  foreach index 0 1 2
   if $index eq 0
     set loop_name = input
     set node_out = go
     set node_in = gi
-  else
+  end
+  if $index eq 1
     set loop_name = x
     set node_out = do
     set node_in = di
+  end
+  if $index eq 2
+    set loop_name = bias
+    set node_out = ngo
+    set node_in = ngi
   end
 
   * voltage then current injection
@@ -85,7 +98,7 @@ foreach level 0.35 0.6 0.85
   let loop_db = db(loop)
   let loop_deg = cph(loop)*180/pi
   let gain_db = loop_db[0]
-  if gain_db lt gain_least
+  if (gain_db lt gain_least) & ($index lt 2)
     let gain_least = gain_db
   end
 
@@ -128,9 +141,15 @@ foreach level 0.35 0.6 0.85
       echo "error: phase leads by $&lead deg above 0 dB at vin = $level, $loop_name loop (gain $&gain_db dB, crossing $&unity_mhz MHz)"
       let failed = 1
     end
-    if margin lt margin_least
-      let margin_least = margin
-      let unity_at_least = unity_mhz
+    if $index eq 2
+      if margin lt bias_least
+        let bias_least = margin
+      end
+    else
+      if margin lt margin_least
+        let margin_least = margin
+        let unity_at_least = unity_mhz
+      end
     end
   end
   end
@@ -140,6 +159,7 @@ echo "dc_gain_db = $&gain_least"
 if failed eq 0
   echo "phase_margin_deg = $&margin_least"
   echo "unity_gain_mhz = $&unity_at_least"
+  echo "bias_margin_deg = $&bias_least"
 end
 .endc
 .end

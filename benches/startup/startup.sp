@@ -12,7 +12,7 @@ rsupply supply_source vdd 1
 iref vdd iref pwl(0 0 100n 10u)
 rref vdd iref 10meg
 cref vdd iref 0.1p
-xbias iref vdd ia_s ia_r ib_s ib_r it_s it_r iota_s iota_r ic_s ic_r vdd 0 bias_mirror
+xbias iref vdd ia_s ia_r ib_s ib_r it_s it_r iota_s iota_r ic_s ic_r ng ng vdd 0 bias_mirror
 
 * the reference path starts with the supply, as during reset
 
