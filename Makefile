@@ -35,3 +35,8 @@ $(COSIM_DIR)/anstel_cal_cosim.so: $(addprefix $(COSIM_DIR)/,$(COSIM_SOURCES))
 	  ngspice $(VLNGGEN) $(COSIM_SOURCES) < /dev/null > vlnggen.log 2>&1 && \
 	  test -f .so || { cat vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+
+# recalibration after a 1 us reset, outside CI: about 30 minutes at typical
+.PHONY: recal
+recal: cosim
+	signoff sim signoff/recal.toml recal --corner tt
