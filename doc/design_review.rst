@@ -313,7 +313,9 @@ the CI run of these sources.
      - A later reset calibrates against a cold reference path.
      - medium
      - RST_N must be held low for 1 us on every assertion (README, Use).
-     - not run yet: the reset-and-recalibrate run is listed in signoff/pending.
+     - recal run (make recal, outside CI, signoff sim at tt on commit 3d40096): reset
+       for 1 us after DONE, code 31 at power-up and 31 again, a difference of 0 against
+       the limit of one code.
    * - 36
      - The span drifts with temperature after one calibration, with 10.5 mV left around the
        loop on purpose.
