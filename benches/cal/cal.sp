@@ -64,6 +64,8 @@ tran 50p $&stop_time
 
 * events
 * A failed meas keeps its old value, so every time starts at -1 and is checked.
+* meas rounds its result to seven digits, 1 ps at these times, so each delay is
+* measured from trigger to target rather than as a difference of two times.
 * The step is timed at its source, because the selector kicks the VIN pin above
 * 0.6 V when it turns at DONE.
 let t_supply = -1
@@ -157,7 +159,9 @@ if t_valid gt t_done
     meas tran first_edge when v(dout)=$&half rise=1 td=$&first_launch
   end
   if (first_edge gt first_launch) & (first_edge lt first_launch + 15n)
-    let first_valid_ns = (first_edge - first_launch) * 1e9
+    let first_delay = -1
+    meas tran first_delay trig v(clk) val=$&half rise=1 td=$&t_valid targ v(dout) val=$&half rise=1 td=$&first_launch
+    let first_valid_ns = first_delay * 1e9
     echo "first_valid_ns = $&first_valid_ns"
     let first_ok = 1
   else
@@ -178,7 +182,9 @@ if first_ok gt 0
     meas tran low_edge when v(dout)=$&half rise=1 td=$&low_launch
   end
   if (low_edge gt low_launch) & (low_edge lt low_launch + 15n) & (low_edge lt t_step)
-    let delay_low_ns = (low_edge - low_launch) * 1e9
+    let low_delay = -1
+    meas tran low_delay trig v(clk) val=$&half rise=1 td=$&low_start targ v(dout) val=$&half rise=1 td=$&low_launch
+    let delay_low_ns = low_delay * 1e9
     let first_valid_err_ps = (first_valid_ns - delay_low_ns) * 1e3
     echo "delay_low_ns = $&delay_low_ns"
     echo "first_valid_err_ps = $&first_valid_err_ps"
@@ -199,7 +205,9 @@ if t_step gt 0
     meas tran high_edge when v(dout)=$&half rise=1 td=$&high_launch
   end
   if (high_edge gt high_launch) & (high_edge lt high_launch + 15n)
-    let delay_high_ns = (high_edge - high_launch) * 1e9
+    let high_delay = -1
+    meas tran high_delay trig v(clk) val=$&half rise=1 td=$&high_start targ v(dout) val=$&half rise=1 td=$&high_launch
+    let delay_high_ns = high_delay * 1e9
     echo "delay_high_ns = $&delay_high_ns"
     let high_ok = 1
   else
@@ -236,7 +244,10 @@ if (high_ok gt 0) & (low_ok gt 0)
     end
     meas tran edge when v(dout)=$&half rise=1 td=$&launch
     if (edge gt launch) & (edge lt launch + 15n)
-      let delay_ns = (edge - launch) * 1e9
+      let delay = -1
+      meas tran delay trig v(clk) val=$&half rise=$&count td=$&t_step targ v(dout) val=$&half rise=1 td=$&launch
+      let delay_ns = delay * 1e9
+      echo "step conversion $&count: $&delay_ns ns"
       if abs(delay_ns - delay_high_ns) gt settle_limit
         let step_settle_ns = (launch - t_step) * 1e9 + 20
       end

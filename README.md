@@ -74,6 +74,7 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 |---|---|
 | `make` | builds the calibration logic for d_cosim from source, then runs the cal bench at typical (power-up, the search through the logic, conversions at 0.35 V and 0.85 V) and prints its results |
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
+| `make recal` | outside CI: calibrates, resets for 1 us after DONE, calibrates again and compares the two codes at typical |
 
 The whole of CI (`.ci/run`) took 1759 s (29 minutes) on 8 cores in the rehearsal above,
 while other simulations shared part of the machine; the aim is 30 minutes
