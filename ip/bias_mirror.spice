@@ -14,8 +14,9 @@ XNFL NGO NGO VSS VSS sg13_lv_nmos w=1.45u l=2.7u ng=1
 * xpfd only conducts when iref falls far below ng, and pulls an overshoot down
 XPFD VSS IREF NGO VDD sg13_lv_pmos w=2u l=0.5u ng=1
 
-* loop compensation, 58 kohm and 1.5 pf: 78, 74 and 67 degrees at ss_cold, tt and ff_hot,
-* crossing near 3 mhz (stability bench). 45 kohm and 1.2 pf gave 66, 60 and 53 degrees
+* loop compensation, 58 kohm and 1.5 pf: 74, 74 and 71 degrees at ss_cold, tt and ff_hot
+* with the reference gates off the line, 88, 72 and 65 with them on, crossing at 2.8 mhz
+* to 4.3 mhz (stability bench). 45 kohm and 1.2 pf gave 66, 60 and 53 degrees
 XRZ IREF RZ VSS rppd w=0.5u l=110u
 XCZ RZ VSS cap_cmim w=32u l=32u
 
@@ -52,46 +53,59 @@ XNH1 CALD CALN GD VSS sg13_lv_nmos w=0.5u l=1u ng=1
 XNH2 GD CALB VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 
 * sinks, 400 um2 for 20 ua and 200 um2 for it
-* the reference branches are switched off while cal is low, their inner nodes then resting
-* at the rail of their mirror. the signal side carries the same switches tied on
+* the reference branches are switched off at their gates while cal is low: their mirror
+* and cascode gates leave the shared lines and go to the rails. switching them at the
+* drain dropped their channel charge onto ng and nc at done, which moved the signal
+* branches by 2.5% for some 600 ns (design notes)
 XNA1B NA1 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
-XNA1C MA1 NC NA1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
-XNA1S IA_S VDD MA1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XNA2B NA2 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
-XNA2C MA2 NC NA2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
-XNA2S IA_R CALD MA2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XNA1C IA_S NC NA1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
+XNA2B NA2 NGR VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNA2C IA_R NCR NA2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
 
 XNB1B NB1 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
-XNB1C MB1 NC NB1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
-XNB1S IB_S VDD MB1 VSS sg13_lv_nmos w=40u l=0.13u ng=8
-XNB2B NB2 NGI VSS VSS sg13_lv_nmos w=20u l=20u ng=4
-XNB2C MB2 NC NB2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
-XNB2S IB_R CALD MB2 VSS sg13_lv_nmos w=40u l=0.13u ng=8
+XNB1C IB_S NC NB1 VSS sg13_lv_nmos w=40u l=0.5u ng=8
+XNB2B NB2 NGR VSS VSS sg13_lv_nmos w=20u l=20u ng=4
+XNB2C IB_R NCR NB2 VSS sg13_lv_nmos w=40u l=0.5u ng=8
 
 XNT1B NT1 NGI VSS VSS sg13_lv_nmos w=10u l=20u ng=2
-XNT1C MT1 NC NT1 VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XNT1S IT_S VDD MT1 VSS sg13_lv_nmos w=20u l=0.13u ng=4
-XNT2B NT2 NGI VSS VSS sg13_lv_nmos w=10u l=20u ng=2
-XNT2C MT2 NC NT2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
-XNT2S IT_R CALD MT2 VSS sg13_lv_nmos w=20u l=0.13u ng=4
+XNT1C IT_S NC NT1 VSS sg13_lv_nmos w=20u l=0.5u ng=4
+XNT2B NT2 NGR VSS VSS sg13_lv_nmos w=10u l=20u ng=2
+XNT2C IT_R NCR NT2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
+
+* reference gate switches, no dc current. the lines sit at 0.3 v to 0.7 v, where one
+* device alone turns off at ss_cold and 1.08 v, so each pass is a transmission gate.
+* 20 um passes put some 2 kohm before the 8 pf of ngr at ss_cold, and their own charge
+* is some 20 fc against ng's 20 pf. when cal falls the pmos passes open first, then the
+* nmos passes, then the rail pulls close, one and two inverter delays later; when cal
+* rises, in reset, passes and pulls overlap for those delays
+XDN1P CALDN CALD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDN1N CALDN CALD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDN2P CALDD CALDN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XDN2N CALDD CALDN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSNG NGR CALD NGI VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XSNGP NGR CALB NGI VDD sg13_lv_pmos w=10u l=0.13u ng=2
+XSNGO NGR CALDN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XSNC NCR CALD NC VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSNCP NCR CALB NC VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XSNCO NCR CALDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * sources, 5 um by 2 um pmos units for 2.5 ua
 XPO1B PO1 PP VDD VDD sg13_lv_pmos w=20u l=2u ng=4
-XPO1C MO1 PG PO1 VDD sg13_lv_pmos w=40u l=0.5u ng=8
-XPO1S IOTA_S VSS MO1 VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XNO1S IOTA_S VDD MO1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XPO2B PO2 PP VDD VDD sg13_lv_pmos w=20u l=2u ng=4
-XPO2C MO2 PG PO2 VDD sg13_lv_pmos w=40u l=0.5u ng=8
-XPO2S IOTA_R CALB MO2 VDD sg13_lv_pmos w=20u l=0.13u ng=4
-XNO2S IOTA_R CALD MO2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPO1C IOTA_S PG PO1 VDD sg13_lv_pmos w=40u l=0.5u ng=8
+XPO2B PO2 PPR VDD VDD sg13_lv_pmos w=20u l=2u ng=4
+XPO2C IOTA_R PGR PO2 VDD sg13_lv_pmos w=40u l=0.5u ng=8
 
 XPC1B PC1 PP VDD VDD sg13_lv_pmos w=10u l=2u ng=2
-XPC1C MC1 PG PC1 VDD sg13_lv_pmos w=20u l=0.5u ng=4
-XPC1S IC_S VSS MC1 VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XNC1S IC_S VDD MC1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XPC2B PC2 PP VDD VDD sg13_lv_pmos w=10u l=2u ng=2
-XPC2C MC2 PG PC2 VDD sg13_lv_pmos w=20u l=0.5u ng=4
-XPC2S IC_R CALB MC2 VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XNC2S IC_R CALD MC2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XPC1C IC_S PG PC1 VDD sg13_lv_pmos w=20u l=0.5u ng=4
+XPC2B PC2 PPR VDD VDD sg13_lv_pmos w=10u l=2u ng=2
+XPC2C IC_R PGR PC2 VDD sg13_lv_pmos w=20u l=0.5u ng=4
+
+* the pmos lines' passes, transmission gates as above
+XSPP PPR CALB PP VDD sg13_lv_pmos w=10u l=0.13u ng=1
+XSPPN PPR CALD PP VSS sg13_lv_nmos w=10u l=0.13u ng=1
+XSPPO PPR CALDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XSPG PGR CALD PG VSS sg13_lv_nmos w=4u l=0.13u ng=1
+XSPGP PGR CALB PG VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XSPGO PGR CALDN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends bias_mirror

@@ -4,9 +4,10 @@ anstel conditioner headroom, saturation margins and bias-path settling
 
 vdd vdd 0 {vdd}
 
-* bias, reference branches off as after calibration
+* bias: the reference branches run until the full-range step down, and turn off with it
+* as at done, when cal falls and the selector passes the input
 iref vdd iref 10u
-vcal cal 0 0
+vcal cal 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0)
 xbias iref cal ia ia_r ib ib_r it it_r iota iota_r ic ic_r ng ng vdd 0 bias_mirror
 vsink_a ia_r vdd 0
 vsink_b ib_r vdd 0

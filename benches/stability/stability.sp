@@ -1,12 +1,14 @@
 anstel conditioner and bias mirror loop gains at their break ports over the input range
 
 .param vin_level=0.6
+.param cal_on=0
 
 vdd vdd 0 {vdd}
 
-* bias
+* bias, with the reference branches off as while converting, then on as while
+* calibrating, when their gates load the shared lines
 iref vdd iref 10u
-vcal cal 0 0
+vcal cal 0 {cal_on*vdd}
 xbias iref cal ia ia_r ib ib_r it it_r iota iota_r ic ic_r ngo_drive ngi vdd 0 bias_mirror
 vsink_a ia_r vdd 0
 vsink_b ib_r vdd 0
@@ -62,6 +64,8 @@ let unity_at_least = -1
 let gain_least = 1e9
 let failed = 0
 
+foreach cal_state 0 1
+alterparam cal_on = $cal_state
 foreach level 0.35 0.6 0.85
   alterparam vin_level = $level
   reset
@@ -113,7 +117,7 @@ foreach level 0.35 0.6 0.85
   meas ac unity_first when loop_db=0 fall=1
   meas ac unity_last when loop_db=0 cross=last
   if unity_first le 0
-    echo "error: no unity-gain crossing at vin = $level, $loop_name loop"
+    echo "error: no unity-gain crossing at cal $cal_state, vin = $level, $loop_name loop"
     let failed = 1
   else
     let phase_first = -1e9
@@ -121,7 +125,7 @@ foreach level 0.35 0.6 0.85
     meas ac phase_first find loop_deg at=$&unity_first
     meas ac phase_last find loop_deg at=$&unity_last
     if phase_first lt -1e8
-      echo "error: no phase at the crossing at vin = $level, $loop_name loop"
+      echo "error: no phase at the crossing at cal $cal_state, vin = $level, $loop_name loop"
       let failed = 1
     end
     if phase_last lt -1e8
@@ -136,9 +140,9 @@ foreach level 0.35 0.6 0.85
     end
     let unity_mhz = unity/1e6
     if trusted
-      echo "vin $level, $loop_name loop: gain $&gain_db dB, crossing $&unity_mhz MHz, margin $&margin deg"
+      echo "cal $cal_state, vin $level, $loop_name loop: gain $&gain_db dB, crossing $&unity_mhz MHz, margin $&margin deg"
     else
-      echo "error: phase leads by $&lead deg above 0 dB at vin = $level, $loop_name loop (gain $&gain_db dB, crossing $&unity_mhz MHz)"
+      echo "error: phase leads by $&lead deg above 0 dB at cal $cal_state, vin = $level, $loop_name loop (gain $&gain_db dB, crossing $&unity_mhz MHz)"
       let failed = 1
     end
     if $index eq 2
@@ -153,6 +157,7 @@ foreach level 0.35 0.6 0.85
     end
   end
   end
+end
 end
 
 echo "dc_gain_db = $&gain_least"
