@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import converter  # noqa: E402
+from pick import falling_steps, nearest  # noqa: E402
 
 
 def main():
@@ -25,7 +26,8 @@ def main():
     runs = session.runs
     spans = np.array([converter.delay_ns(runs[high][2], vdd) - converter.delay_ns(runs[low][2], vdd)
                       for low, high in pairs])
-    best = int(np.argmin(np.abs(spans - converter.SPAN_NS)))
+    best = nearest(spans, converter.SPAN_NS)
+    largest_fall, flat_steps = falling_steps(spans)
     code = int(converter.echoed(log, "search_code"))
 
     with open(workdir / "spans.txt", "w") as table:
@@ -36,8 +38,8 @@ def main():
     converter.figure("cal_code", code)
     converter.figure("best_code", best)
     converter.figure("code_error", abs(code - best))
-    converter.figure("step_max_pct", 100 * np.max(-np.diff(spans)) / converter.SPAN_NS)
-    converter.figure("nonmonotonic_steps", np.count_nonzero(np.diff(spans) >= 0))
+    converter.figure("step_max_pct", 100 * largest_fall / converter.SPAN_NS)
+    converter.figure("nonmonotonic_steps", flat_steps)
     converter.figure("range_low", spans[-1] / converter.SPAN_NS)
     converter.figure("range_high", spans[0] / converter.SPAN_NS)
 

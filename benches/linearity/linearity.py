@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import converter  # noqa: E402
 import edges  # noqa: E402
 from inl import best_fit_inl  # noqa: E402
+from pick import least_fall_rate  # noqa: E402
 
 POINTS = 17
 RAMP = "v(x1.xcore.xds.ramp)"
@@ -62,7 +63,7 @@ def main():
     falling = (time > converter.LAUNCH_NS * 1e-9) & (time < crossing[0]) & (ramp < vdd - 0.02)
     if np.count_nonzero(falling) < 5:
         raise RuntimeError("the ramp at 0.85 V has too few samples between the rail and the trip level")
-    slope = -np.gradient(ramp[falling], time[falling])
+    slope = least_fall_rate(time[falling], ramp[falling])
     capacitance = UNITS * converter.echoed(log, "unit_cap_ff") * 1e-15
     tail = np.interp(crossing[0], time, data[TAIL])
 
@@ -71,7 +72,7 @@ def main():
     converter.figure("span_ns", delays[-1] - delays[0])
     converter.figure("span_untrimmed_err_pct", 100 * ((high - low) / converter.SPAN_NS - 1))
     converter.figure("offset_ns", delays[0])
-    converter.figure("ramp_current_ua", capacitance * slope.min() * 1e6)
+    converter.figure("ramp_current_ua", capacitance * slope * 1e6)
     converter.figure("trip_tail_mv", tail * 1e3)
     converter.figure("worst_input_v", inputs[result.worst_index])
     converter.figure("clk_cal_shift_ps", 1e3 * (held_ns - delays[-1]))

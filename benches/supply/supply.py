@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "tools"))
 import converter  # noqa: E402
+from pick import largest_change_pct  # noqa: E402
 
 STEP = 0.05
 LOW_SUPPLY = 1.08
@@ -40,9 +41,8 @@ def main():
         supply = vdd + step
         spans[step] = (converter.delay_ns(runs[high][2], supply)
                        - converter.delay_ns(runs[low][2], supply))
-    shifts = [100 * abs(spans[step] - spans[0.0]) / spans[0.0] for step in steps(vdd)]
     converter.figure("span_ns", spans[0.0])
-    converter.figure("span_shift_pct", max(shifts))
+    converter.figure("span_shift_pct", largest_change_pct(spans[0.0], [spans[step] for step in steps(vdd)]))
 
 
 if __name__ == "__main__":
