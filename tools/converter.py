@@ -31,22 +31,22 @@ CIRCUIT = """\
 .include {root}/ip/core.spice
 .include {root}/ip/anstel.spice
 .include {stdcells}
-.param code=32 calv=1 vinv=0.6 dv=0 clcon=1
-.csparam half={{(vdd+dv)/2}}
-vdd vdd 0 {{vdd+dv}}
+.param code=32 cal_level=1 input_level=0.6 supply_step=0 cal_clock_on=1
+.csparam half={{(vdd+supply_step)/2}}
+vdd vdd 0 {{vdd+supply_step}}
 iref vdd iref 10u
 rvin vinsrc vin 1k
-vvin vinsrc 0 {{vinv}}
+vvin vinsrc 0 {{input_level}}
 rhi hisrc vrefhi 1k
 vhi hisrc 0 {vrefhi}
 rlo losrc vreflo 1k
 vlo losrc 0 {vreflo}
 rclk clksrc clk 50
-vclk clksrc 0 pulse(0 {{vdd+dv}} {launch}n 100p 100p 9.9n 20n)
+vclk clksrc 0 pulse(0 {{vdd+supply_step}} {launch}n 100p 100p 9.9n 20n)
 rclc clcsrc clk_cal 50
-vclc clcsrc 0 pulse(0 {{(vdd+dv)*clcon}} {cal_launch}n 100p 100p 9.9n 20n)
+vclc clcsrc 0 pulse(0 {{(vdd+supply_step)*cal_clock_on}} {cal_launch}n 100p 100p 9.9n 20n)
 rcal calsrc cal 1k
-vcal calsrc 0 {{calv*(vdd+dv)}}
+vcal calsrc 0 {{cal_level*(vdd+supply_step)}}
 {trim}
 x1 vdd 0 iref vin vrefhi vreflo clk clk_cal t0 t1 t2 t3 t4 t5 cal cmp dout anstel
 xload q qn dout 0 vdd vdd 0 sg13g2_dfrbp_1
@@ -61,7 +61,7 @@ def _trim_sources():
     for bit in range(6):
         level = f"floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)})"
         lines.append(f"rt{bit} tsrc{bit} t{bit} 1k")
-        lines.append(f"vt{bit} tsrc{bit} 0 {{(vdd+dv)*({level})}}")
+        lines.append(f"vt{bit} tsrc{bit} 0 {{(vdd+supply_step)*({level})}}")
     return "\n".join(lines)
 
 
@@ -85,7 +85,7 @@ class Session:
         The search state lives in shell variables, because vectors made by let stay in the
         plot of the run before and are not seen after the next transient."""
         half = supply() / 2
-        self.steps += ["alterparam calv=1", "alterparam dv=0", "set code = 0"]
+        self.steps += ["alterparam cal_level=1", "alterparam supply_step=0", "set code = 0"]
         bit = FIRST_BIT
         while bit >= 1:
             self.steps += [
@@ -114,18 +114,18 @@ class Session:
 
     def set_cal_clock(self, running):
         """CLK_CAL toggling as in service, or held low."""
-        self.steps.append(f"alterparam clcon={1 if running else 0}")
+        self.steps.append(f"alterparam cal_clock_on={1 if running else 0}")
 
     def set_supply_step(self, volts):
-        self.steps.append(f"alterparam dv={volts:.4f}")
+        self.steps.append(f"alterparam supply_step={volts:.4f}")
 
     def convert(self, vin, tag, saves=None):
         """One conversion of the signal cell with CAL low; returns the run's index."""
         name = f"run{len(self.runs):03d}.txt"
         vectors = " ".join(saves or self.saves)
         self.steps += [
-            "alterparam calv=0",
-            f"alterparam vinv={vin:.6f}",
+            "alterparam cal_level=0",
+            f"alterparam input_level={vin:.6f}",
             "reset",
             f"tran 10p {RUN_NS}n",
             f"wrdata {self.workdir / name} {vectors}",

@@ -39,7 +39,7 @@ def main():
     held = session.convert(inputs[-1], "clk_cal_held")
     session.set_cal_clock(True)
     session.steps += [
-        "alterparam calv=0",
+        "alterparam cal_level=0",
         "reset",
         "op",
         "ac lin 1 1meg 1meg",
