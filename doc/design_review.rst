@@ -274,8 +274,9 @@ the CI run of these sources.
    * - 29
      - The reference path drew 100 uA while converting.
      - high
-     - The bias mirror switches the reference branches off while CAL is low, and the
-       reference conditioner's EN clamps its gates to the rails.
+     - The bias mirror switches the reference branches off at their gates while CAL is
+       low, on lines of their own, so that the shared lines are not kicked at DONE, and
+       the reference conditioner's EN clamps its gates to the rails.
      - power bench at tt: the reference conditioner draws 0.004 uA with CAL low; power
        0.495 mW at 0.35 V, met.
    * - 30
