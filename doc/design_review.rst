@@ -27,17 +27,19 @@ First review
      - Both latch inputs are edges: INP from the signal buffer's split stage, INN from the
        reference buffer's, with the clock from a third equal inverter on the reference
        pre-driver. No divider.
-     - latch bench (own rows latch_balance, latch_resolve): balance within 0.51 ps and
-       resolution in 0.84 ns at ss_cold; main_corners met.
+     - latch bench (own rows latch_balance, latch_resolve): balance within 0.09 ps to
+       0.12 ps and resolution in 0.92 ns at ss_cold; main_corners met, 0.24% to 0.89%
+       (rehearsal of CI on commit 7a0ba01, as every result of this table unless named).
    * - 2
      - Threshold mismatch in a weak-inversion translinear loop turns into cell gain
        mismatch; small NMOS loop devices give about 3% span error in the worst seed.
      - high
      - PMOS loop devices in their own wells, all of one length. M2 is 560 um2 and M3
        588 um2; M1 and M4 are 67 um2 and 60 um2, smaller than the plan's 500 um2.
-     - inl_mismatch met (0.71% worst of 10 seeds); span_mismatch missed (1.84 ns to
-       2.49 ns), listed in signoff/pending. Most of that spread comes from the cells'
-       small mirror, trim and comparator devices, not yet sized for matching.
+     - inl_mismatch met (0.49% worst of 10 seeds); span_mismatch missed (1.54 ns to
+       2.11 ns, 7 seeds outside), listed in signoff/pending. The second-cut conditioner's
+       copy, fold and loop devices and the cells' comparators and mirror diodes are not
+       yet sized from the pair-difference budget (findings 26 and 31).
    * - 3
      - Transconductor and trip comparator inputs at ordinary sizes each exceed the old
        mismatch budget.
@@ -55,56 +57,61 @@ First review
        the 3% limit.
        The DAC adds units to each cell's output mirror rather than current to IB (see the
        design notes).
-     - codes bench prints the largest step (step_max_pct) and the range, and the own row
-       trim_monotonic counts the code steps at which the span does not fall (none at tt
-       or ss_cold); span met at every corner (2.001 ns to 2.019 ns, linearity bench).
+     - codes bench prints the largest step (step_max_pct, 2.2% at tt and ss_cold) and the
+       range (0.72 to 1.49 times the span at code 32), and the own row trim_monotonic
+       counts the code steps at which the span does not fall (none at tt or ss_cold);
+       span met at every corner (2.000 ns to 2.009 ns, linearity bench). The DAC's range
+       and steps are set again with the next issue (finding 27).
    * - 5
      - A truncating search tolerates less than half a step of one-sided decision error.
      - medium
      - Latch balance within 3 ps, equal loads on both latch inputs, settling intervals of 3
        to 5 cycles.
-     - cal_code at tt and ss_cold; latch_balance met.
+     - cal_code at tt and ss_cold, 0 codes; latch_balance met.
    * - 6
      - At the plan's first ramp charge the ramp current falls to the 40 uA limit at
        ff_hot.
      - high
      - C dV of about 200 fC (16 units of 38 fF, 0.33 V at tt), rppd for R and RT.
-     - ramp_current met at every corner, 49.6 uA at ff_hot the least (linearity bench;
+     - ramp_current met at every corner, 53.1 uA at ff_hot the least (linearity bench;
        the figure leaves out the ramp node's parasitic capacitance, so it reads low).
    * - 7
      - The trip comparator's tail loses headroom at ss_cold.
      - medium
      - The comparator pair works at a common mode of VDD - 0.37 V at ss_cold.
-     - linearity bench prints the tail voltage at the trip (trip_tail_mv): 284 mV at
-       ss_cold, 492 mV at tt. Whether the tail device keeps its 50 mV margin there was
+     - linearity bench prints the tail voltage at the trip (trip_tail_mv): 287 mV at
+       ss_cold, 497 mV at tt. Whether the tail device keeps its 50 mV margin there was
        not checked.
    * - 8
      - A translinear loop with every source at ground reduces to mirrors, and node X has no
        headroom.
      - high
-     - The loop alternates, M2 and M3 share node X, which the transconductor regulates
-       through a supply device that runs in triode, so node X needs only about 40 mV
-       rather than the plan's 120 mV.
-     - startup bench prints the least node-X headroom (x_headroom_mv): 40 mV at ss_cold,
-       48 mV at tt, 58 mV at ff_hot; inl met at every corner (0.33% to 0.64%).
+     - The loop alternates, M2 and M3 share node X, which a small supply device MX holds
+       in triode with a large gate drive from node D (finding 28), so node X needs about
+       60 mV rather than the plan's 120 mV.
+     - conditioner bench (own row x_headroom): 64.8 mV at ss_cold, 74.6 mV at tt and
+       86.4 mV at ff_hot; inl met at every corner (0.19% to 0.27%).
    * - 9
      - The stability deck could not open a loop inside one subcircuit.
      - medium
-     - The conditioner's one loop closes through the ports GO and GI, which the core joins.
-     - stability met at every corner over the input range, 69 degrees at ff_hot the
-       least; the planted fault tests/faults/miller_cap.patch makes it fail.
+     - The input loop closes through GO and GI, the node-X loop through DO and DI, and the
+       bias mirror's gate-line loop through NGO and NGI; the core joins each pair.
+     - stability met at every corner over the input range, 61.5 degrees at ss_cold the
+       least (node-X loop), bias_stability 64.6 degrees at ff_hot with CAL high; the
+       planted fault tests/faults/compensation_cap.patch makes the stability row fail.
    * - 10
      - The loop pole lies in the signal path, so an input step needs time to settle.
      - medium
-     - The loop crosses near 1 MHz, so a full-range step settles in about 1 us. VALID
-       rises 60 cycles after DONE, and benches wait 1.2 us after each input step.
+     - The output filter, set for jitter, is the input path's dominant pole, and a
+       full-range step with the reference path's power-down settles to 0.1% of span in
+       443 ns at most; VALID rises 25 cycles after DONE.
      - cal bench: first_valid_err_ps, between the first conversion after VALID and one
-       200 ns later, is 2 ps or less at every corner. After the full-range step from
-       0.35 V to 0.85 V the bench converts every cycle: every conversion is within
-       0.1% of span from 645 ns (ff_hot), 785 ns (tt) and 1005 ns (ss_cold) after the
-       step on, inside the 1.2 us that VALID waits (step_settle_ns, rehearsal of CI on
-       commit dc09f37). Conditioner bench: a 10 mV step settles to 1% in 460 ns
-       to 666 ns, against the plan's 20 ns time constant; listed.
+       190 ns later, is 0.09 ps to 0.38 ps. After the full-range step from 0.35 V to
+       0.85 V the bench converts every cycle: every conversion is within 0.1% of span
+       from 320 ns (tt, ss_cold) and 360 ns (ff_hot) after the step on (step_settle_ns);
+       the first conversion lies 1.2 ps to 1.8 ps below the old delay (step_monotonic,
+       listed). Conditioner bench: a 10 mV step settles to 1% in 238 ns to 263 ns
+       against 92 ns; listed.
    * - 11
      - After calibration the latch keeps firing on DOUT.
      - low
@@ -112,26 +119,26 @@ First review
        reference cell and the latch are idle during conversion, and the reference cell's
        ramp current is switched off then.
      - linearity bench, own row clk_cal_shift: with CAL low, the 0.85 V delay with CLK_CAL
-       held low differs from the one with CLK_CAL running by 0.013 ps to 0.036 ps at
+       held low differs from the one with CLK_CAL running by 0.015 ps to 0.032 ps at
        every corner, within the 1 ps limit. The power bench runs with CLK_CAL toggling.
    * - 12
      - The INL budget had no share for mismatch.
      - medium
      - One NMOS input pair covers the range, so there is no handover between pairs.
-     - inl_mismatch (10 seeds).
+     - inl_mismatch (10 seeds), 0.49% worst.
    * - 13
      - Decision noise was not booked.
      - low
      - A 0.3% (3 sigma) share is booked; ngspice transients are noiseless, so it is a
        silicon-only term.
-     - jitter bench estimate: 11.4 ps at tt, missed, listed in signoff/pending.
+     - jitter bench estimate at tt: 3.59 ps (27 C) and 3.74 ps (85 C), met.
    * - 14
      - The 64-code sweep was the critical path of CI.
      - medium
      - The sweep runs on the converter with CAL low in one ngspice session, each code from
        its own settled operating point.
-     - CI wall time in the README; the code sweep and the calibration deck are the
-       longest runs.
+     - CI wall and CPU time in the README (2763 s and 265 core-minutes on 8 cores); the
+       calibration deck and the code sweep are the longest runs.
    * - 15
      - cap_cmim draws 1% per instance whatever its size, and small rppd adds spread.
      - medium
@@ -161,30 +168,39 @@ Second review
        than M1's and the kit's PMOS threshold rises with finger width. M2 and M3 now use
        10 um fingers, and the node-X supply and transconductor were resized for margin.
      - conditioner bench (own rows x_headroom, saturation_margin, code_settling,
-       input_settling, signoff sim on commit 65fd235): x_headroom 65.8 mV at ss_cold,
-       saturation_margin 52.5 mV at ss_cold, the ramp current within 0.1 code of a
-       31-to-32 step in 5.3 ns or less. A 10 mV input step settles to 1% in 460 ns to
-       666 ns against 92 ns, listed. cal bench: 26 cycles.
+       input_settling, signoff sim on commit 99ab876): x_headroom 64.8 mV at ss_cold, the
+       ramp current within 0.1 code of a 31-to-32 step in 1.1 ns to 2.6 ns. The second-cut
+       conditioner's self-cascoded XMK keeps 26.6 mV of saturation margin at ss_cold
+       against 50 mV, and a 10 mV input step settles to 1% in 238 ns to 263 ns against
+       92 ns; both are listed. cal bench: 26 cycles at every corner.
    * - 2
      - DONE rises about eight cycles before the converter gives valid delays.
      - fixed
-     - DONE ends the search; VALID rises 60 cycles later, once a full-range input step
-       has settled, and is the ready signal.
-     - cal bench: first_valid_err_ps, 2 ps or less.
+     - DONE ends the search; VALID rises 25 cycles later, once a full-range input step
+       together with the reference path's power-down has settled to 0.1% of span, and is
+       the ready signal.
+     - conditioner bench (own row full_settling): 443 ns at ss_cold, 23 cycles. cal bench:
+       the first conversion after VALID within 0.12 ps, 0.38 ps and 0.09 ps of the settled
+       one at tt, ss_cold and ff_hot (first_valid_err_ps, signoff sim on commit 99ab876).
    * - 3
      - Calibration may run before the bias has started.
      - fixed
      - rst_n must stay low for at least 1 us after VDD and IREF are valid, as the README
        states; the cal bench releases it at exactly that minimum.
-     - cal bench at every corner (reset_hold_ns 1000); startup row, missed by up to
-       36 ns and listed.
+     - cal bench at every corner (reset_hold_ns 1000, counted from the later of VDD and
+       IREF); startup met, 499 ns to 898 ns (ff_hot to ss_cold, signoff sim on commit
+       99ab876); recal run (finding 35).
    * - 4
      - A regulated mirror input V_Y would be a third loop that the stability bench cannot
        probe.
      - fixed
-     - The conditioner has no V_Y node. R runs from node S to ground, and M2 feeds it
-       directly, so the transconductor and node X form one loop, which has break ports.
-     - stability bench.
+     - The conditioner has no V_Y node. The input loop (GO, GI), the node-X loop (DO, DI)
+       and the bias mirror's gate-line loop (NGO, NGI) each close through their own pair
+       of break ports.
+     - stability bench (rows stability and bias_stability) at 0.35 V, 0.6 V and 0.85 V:
+       61.5 degrees at ss_cold the least (node-X loop); the gate-line loop, measured with
+       CAL low and high, 64.6 degrees at ff_hot with CAL high the least (signoff sim on
+       commit 99ab876).
    * - 20
      - Node B's pole was sized at the cold corner but is slowest when hot, so a code step
        would need 41 to 47 cycles at ff_hot.
@@ -232,16 +248,17 @@ the CI run of these sources.
        self-cascoded XMP/XMK into R; a copy and an NMOS mirror sink I_LIN at node D; node D
        drives the node-X device. Compensation at XMP's gate to the supply, so no
        compensation current reaches M2.
-     - conditioner bench: 199 ns to 258 ns to 1% (signoff sim, commit c0d57bd), still over
-       92 ns and listed; stability bench: input loop 63 to 71 degrees, node-X loop 61 to 74
-       degrees.
+     - conditioner bench: 238 ns to 263 ns to 1% with the compensation zero (199 ns to
+       258 ns before it), still over 92 ns and listed after three attempts; stability
+       bench: input loop 74 to 84 degrees, node-X loop 61.5 to 73.5 degrees (signoff sim
+       on commit 99ab876).
    * - 24
      - Weak-inversion loop currents of 4 uA to 8 uA, scaled by 13, gave 8.5 ps of jitter.
      - high
      - I_A and I_B of 20 uA, I_LIN of 15 uA and I_OUT of 35 uA at 0.6 V, mirror gain near
        2.5, RC output filter in the cell.
-     - jitter bench at tt: 3.64 ps (27 C) and 3.79 ps (85 C), estimate, met (signoff sim,
-       commit c0d57bd).
+     - jitter bench at tt: 3.59 ps (27 C) and 3.74 ps (85 C), estimate, met (signoff sim
+       on commit 99ab876).
    * - 25
      - The output mirror's drain followed the supply; a 50 mV step moved the span by 2.6%
        to 5.5%.
@@ -256,8 +273,8 @@ the CI run of these sources.
      - Output mirror and DAC units of 3.2 um2 each (96 at code 32); bias sinks of 400 um2
        and 200 um2. The conditioner's copy, fold and loop devices are still below their
        shares.
-     - linearity at tt, 10 seeds: 1.58 ns to 2.38 ns (signoff sim, commit b592929), missed
-       and listed.
+     - linearity at tt, 10 seeds: 1.54 ns to 2.11 ns, 7 seeds outside (rehearsal of CI on
+       commit 7a0ba01), missed and listed.
    * - 27
      - The untrimmed spread forced DAC steps of 0.8% to 1.6%.
      - medium
@@ -278,13 +295,16 @@ the CI run of these sources.
        low, on lines of their own, so that the shared lines are not kicked at DONE, and
        the reference conditioner's EN clamps its gates to the rails.
      - power bench at tt: the reference conditioner draws 0.004 uA with CAL low; power
-       0.495 mW at 0.35 V, met.
+       0.4956 mW at 0.35 V, met. conditioner bench, CAL falling with the full-range step:
+       full_settling 336 ns to 443 ns (632 ns at tt with drain switching; rehearsal of CI
+       on commit 7a0ba01).
    * - 30
      - The supply current surged to 5.3 mA while the loop slewed.
      - medium
      - Slewing is bounded by the input loop's own compensation node; the peak is printed.
-     - startup bench: 2.64 mA at tt and 3.79 mA at ss_cold after the supply ramp
-       (reported).
+     - startup bench: peak supply current 0.76 mA (tt), 1.64 mA (ss_cold) and 0.71 mA
+       (ff_hot) after the supply ramp, reported; start-up 739 ns, 898 ns and 499 ns
+       (signoff sim on commit 99ab876).
    * - 31
      - The span-mismatch table booked one cell's spread where the span error is the
        difference of two cells.
@@ -314,9 +334,10 @@ the CI run of these sources.
      - A later reset calibrates against a cold reference path.
      - medium
      - RST_N must be held low for 1 us on every assertion (README, Use).
-     - recal run (make recal, outside CI, signoff sim at tt on commit 3d40096): reset
-       for 1 us after DONE, code 31 at power-up and 31 again, a difference of 0 against
-       the limit of one code.
+     - recal run (make recal, outside CI, signoff sim at tt): reset for 1 us after DONE,
+       code 31 at power-up and 31 again on commit 3d40096; on the gate-switched bias
+       mirror (commit 7a0ba01's circuits) 31 and then 32, a difference of 1 against the
+       limit of one code.
    * - 36
      - The span drifts with temperature after one calibration, with 10.5 mV left around the
        loop on purpose.
@@ -335,14 +356,16 @@ the CI run of these sources.
      - medium
      - Small output devices (307 um2 with the DAC), 3.8 kohm in series; tau 22 ns to 34 ns
        over current and corners in a block run; VALID from the measured settling.
-     - conditioner bench: full-range step to 0.1% of span in 376 ns to 475 ns (own row
-       full_settling, 480 ns).
+     - conditioner bench: full-range step to 0.1% of span, with CAL falling as at DONE,
+       in 336 ns to 443 ns (own row full_settling, 480 ns; rehearsal of CI on commit
+       7a0ba01).
    * - 39
      - Node Z below VDD leaves the A and B sinks no headroom.
      - high
      - Z at VDD; cascoded A and B sinks of 400 um2 in the bias mirror.
-     - conditioner bench: the A and B sinks keep 61.9 mV at ss_cold and 78.6 mV at tt
-       (signoff sim, commit c0d57bd); saturation_margin is listed for XMK.
+     - conditioner bench: the A and B sinks keep 66.4 mV at ss_cold and 83.1 mV at tt,
+       their cascodes 211 mV and 332 mV (signoff sim on commit 99ab876);
+       saturation_margin is listed for XMK.
    * - 40
      - The power budget was summed at 0.6 V.
      - medium

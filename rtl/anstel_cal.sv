@@ -5,6 +5,8 @@ module anstel_cal #(
   parameter int unsigned SETTLE2 = 4,
   parameter int unsigned SETTLE1 = 3,
   parameter int unsigned SETTLE0 = 3,
+  // full-range step with the reference power-down: 0.1% of span after 443 ns at ss_cold
+  // (conditioner bench), 23 cycles, plus one and one to spare
   parameter int unsigned VALID_DELAY = 25
 ) (
   input  logic       clk,

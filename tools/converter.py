@@ -26,6 +26,9 @@ LAUNCH_NS = 1.0
 CAL_SKEW_NS = 2.0
 RUN_NS = 12.0
 DECIDE_NS = 11.5
+# a conversion alone stops earlier: its latest DOUT edge, at 0.85 V on code 0 at ss_cold,
+# falls at 8.9 ns, and the run's time goes in the ramp and the edges
+CONVERT_NS = 10.5
 
 CIRCUIT = """\
 .include {root}/ip/core.spice
@@ -127,7 +130,7 @@ class Session:
             "alterparam cal_level=0",
             f"alterparam input_level={vin:.6f}",
             "reset",
-            f"tran 10p {RUN_NS}n",
+            f"tran 10p {CONVERT_NS}n",
             f"wrdata {self.workdir / name} {vectors}",
             "destroy all",
         ]

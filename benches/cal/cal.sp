@@ -20,9 +20,10 @@ iref vdd iref pwl(0 0 100n 10u)
 .param done_time=2.01u
 .param step_time={done_time + (valid_cycles + 11) * 20e-9 + 15e-9}
 
-* The conversion at 0.85 V waits as long as VALID does after DONE, because the input
-* settles to 0.1% of span only about 1 us after a full-range step.
-.param step_wait=1.2u
+* The conversions after the step run for 30 cycles, about twice the 320 ns to 360 ns in
+* which they settle to 0.1% of span, so a tail past that would show; the conversion at
+* 0.85 V follows them.
+.param step_wait=0.6u
 .csparam wait_after_step={step_wait}
 .csparam stop_time={step_time + step_wait + 30e-9}
 

@@ -28,40 +28,48 @@ resistor like the conditioner's, so resistor spread and the supply cancel to fir
 ## Results
 
 Figures from `signoff run signoff/anstel.toml` in a rehearsal of .ci/run on a clean clone
-of commit dc09f37, on the schematic with estimated wire loads (no layout exists yet). No
+of commit 7a0ba01, on the schematic with estimated wire loads (no layout exists yet). No
 figure comes from a model or an extracted layout. The jitter figure is an estimate from
-`.noise`, because ngspice transients are noiseless.
+`.noise`, because ngspice transients are noiseless. The commit after it shortened the cal
+bench's window after the input step from 60 to 30 conversions and stopped each
+single-conversion run at 10.5 ns instead of 12 ns, for CI time; the last rehearsal's log
+holds the figures of the submitted commit.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| INL, 17 points, best-fit line | at most 1% of span | 0.39% to 0.59% | every corner, worst ff_hot | met |
-| INL, 10 mismatch seeds | at most 1% | 0.64% worst | tt | met |
-| span after calibration | 1.94 ns to 2.06 ns | 2.000 ns to 2.013 ns | every corner | met |
-| span, 10 mismatch seeds | 1.94 ns to 2.06 ns | 1.90 ns to 2.21 ns | tt | missed, pending |
-| span error before calibration (code 32) | reported | -25.7% to +22.8% | ff_hot to ss_cold | reported |
-| delay at 0.35 V after trim | reported | 3.32 ns to 3.99 ns | every corner | reported |
-| least ramp current, 0.85 V | at least 40 uA | 50.1 uA | ff_hot | met |
+| INL, 17 points, best-fit line | at most 1% of span | 0.19% to 0.27% | every corner, worst ff_hot | met |
+| INL, 10 mismatch seeds | at most 1% | 0.49% worst | tt | met |
+| span after calibration | 1.94 ns to 2.06 ns | 2.000 ns to 2.009 ns | every corner | met |
+| span, 10 mismatch seeds | 1.94 ns to 2.06 ns | 1.54 ns to 2.11 ns, 7 seeds outside | tt | missed, pending |
+| span error before calibration (code 32) | reported | -3.8% to +2.5% | ss_cold to ff_hot | reported |
+| delay at 0.35 V after trim | reported | 3.19 ns to 4.05 ns | every corner | reported |
+| least ramp current, 0.85 V | at least 40 uA | 53.1 uA | ff_hot | met |
 | calibration cycles from reset release | at most 40 | 26 | every corner | met |
-| calibrated code against the 64-code sweep | within 1 code | 0 (tt), 1 (ss_cold) | tt, ss_cold | met |
-| whole circuit, span error after power-up calibration | at most 3% | 0.75% | tt | met |
-| the same at every corner | at most 3% | 0.25% to 0.75% | every corner | met |
-| settling after a full-range input step, to 0.1% of span | reported | 645 ns to 1005 ns | every corner, worst ss_cold | reported |
-| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 8.52 ps (27 C), 7.99 ps (85 C) | tt | missed, pending |
-| span change for a 50 mV supply step | at most 1% | 2.6% to 5.5% | every corner, worst ss_cold | missed, pending |
-| supply power at 50 MHz, converting | at most 0.5 mW | 0.40 mW | tt | met |
-| conditioner loop phase margin | at least 60 degrees | 63.3 to 72.3 degrees | every corner | met |
-| start-up after the supply ramp | at most 1000 ns | 709 ns to 809 ns | every corner | met |
+| calibrated code against the 64-code sweep | within 1 code | 0 | tt, ss_cold | met |
+| whole circuit, span error after power-up calibration | at most 3% | 0.89% | tt | met |
+| the same at every corner | at most 3% | 0.24% to 0.89% | every corner | met |
+| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 3.59 ps (27 C), 3.74 ps (85 C) | tt | met |
+| span change for a 50 mV supply step | at most 1% | 0.14% to 0.59% | every corner, worst ff_hot | met |
+| supply power at 0.35 V, converting, CAL low | at most 0.5 mW | 0.4956 mW | tt | met |
+| least loop phase margin, input and node-X loops | at least 60 degrees | 61.5 to 63.7 degrees | every corner, worst ss_cold | met |
+| start-up after the supply ramp | at most 1000 ns | 499 ns to 898 ns | every corner, worst ss_cold | met |
+| peak supply current during start-up | reported | 0.71 mA to 1.64 mA | every corner, worst ss_cold | reported |
 | latch balance point | within 3 ps | 0.09 ps to 0.12 ps | every corner | met (own row) |
 | buffer edge into the counter load | at most 60 ps | 46.6 ps | ss_cold | met (own row) |
 | latch resolution of 1 ps | at most 5 ns | 0.92 ns | ss_cold | met (own row) |
-| 0.85 V delay shift with CLK_CAL held, CAL low | within 1 ps | 0.015 ps to 0.035 ps | every corner | met (own row) |
-| trim sweep, code steps at which the span does not fall | none | 0 | tt, ss_cold | met (own row) |
+| 0.85 V delay shift with CLK_CAL held, CAL low | within 1 ps | 0.015 ps to 0.032 ps | every corner | met (own row) |
+| trim sweep, code steps at which the span does not fall | none | 0 (largest step 2.2% of span) | tt, ss_cold | met (own row) |
 | calibration logic with an emulated decision, wrong searches of eight boundary codes | none | 0 | every corner | met (own row) |
-| node X below the supply, 0.85 V input | at least 60 mV | 65.8 mV to 79.4 mV | every corner, worst ss_cold | met (own row) |
-| conditioner saturation margin, 0.35 V to 0.85 V | at least 50 mV | 52.5 mV | ss_cold | met (own row) |
-| ramp current after a trim code step, to 0.1 code | at most 40 ns | 0.9 ns to 5.3 ns | every corner | met (own row) |
-| ramp current after a 10 mV input step, to 1% | at most 92 ns | 460 ns to 666 ns | every corner, worst ss_cold | missed, pending (own row) |
-| model, logic bench, reset test, flow | | not built yet | | pending |
+| node X below the supply, 0.85 V input | at least 60 mV | 64.8 mV to 86.4 mV | every corner, worst ss_cold | met (own row) |
+| conditioner saturation margin, 0.35 V to 0.85 V | at least 50 mV | 26.6 mV (XMK) | ss_cold | missed, pending (own row) |
+| ramp current after a trim code step, to 0.1 code | at most 40 ns | 1.1 ns to 2.6 ns | every corner | met (own row) |
+| ramp current after a 10 mV input step, to 1% | at most 92 ns | 238 ns to 263 ns | every corner, worst ff_hot | missed, pending (own row) |
+| full-range step with CAL falling, to 0.1% of span | at most 480 ns | 336 ns to 443 ns | every corner, worst ss_cold | met (own row) |
+| bias gate-line loop, CAL low and high | at least 60 degrees | 64.6 to 73.5 degrees | every corner, worst ff_hot | met (own row) |
+| conversions after the full-range step outside their bounds | none | 1 (the first, 1.2 ps to 1.8 ps below) | every corner | missed, pending (own row) |
+| first conversion after VALID against the settled one | reported | 0.09 ps to 0.38 ps | every corner | reported (cal bench) |
+| recalibration after a 1 us reset against the power-up code | within 1 code | 1 (31, then 32) | tt | met (`make recal`, outside CI, signoff sim on commit 7a0ba01's circuits) |
+| model, logic bench, reset test, flow, drawn core | | not built yet | | pending |
 
 ## Set-up
 
@@ -76,25 +84,35 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
 | `make recal` | outside CI: calibrates, resets for 1 us after DONE, calibrates again and compares the two codes at typical |
 
-The whole of CI (`.ci/run`) took 1759 s (29 minutes) on 8 cores in the rehearsal above,
-while other simulations shared part of the machine; the aim is 30 minutes
-with the machine to itself. The calibration deck (about 4.3 us of the whole circuit,
-some 35 minutes a corner under that load) and the 64-code sweep are the longest runs.
+The whole of CI (`.ci/run`) took 2763 s (46 minutes) of wall time and 265 core-minutes of
+CPU time on 8 cores in the rehearsal of commit 7a0ba01, while a ninth simulation shared
+the machine. That CPU time is over the 200 core-minutes that a 2-core machine allows
+within CI's 120 minutes. The calibration deck (about 40 minutes a corner there) and the
+64-code sweep (about 32 minutes a corner) are the longest runs, and the linearity
+bench's 13 sessions (about 5 minutes each) come next. The commit after it shortens the
+cal deck and every single-conversion run; the last rehearsal's CPU time is given in the
+closing note of the work that landed it.
 
 ## Use
 
 Hold `rst_n` low for at least 1 us after VDD and IREF have settled, and for at least 1 us
 on every later assertion. The reference path (its conditioner, delay cell and bias
 branches) runs only while CAL is high, so after a reset it needs that time to start before
-the first decision. The search then takes at most 34 clock cycles, raises DONE and lowers
-CAL, and the selector passes VIN while the reference path powers down. VALID rises 25
-cycles after DONE, once a full-range input step has settled to 0.1% of span (475 ns at
-most, at ss_cold); conversions before VALID are not valid.
+the first decision; start-up takes at most 898 ns after the supply ramp (ss_cold). The
+search then takes 26 clock cycles from the release of `rst_n` to DONE (at most 34), raises
+DONE and lowers CAL, and the selector passes VIN while the reference path powers down.
+VALID rises 25 cycles (500 ns) after DONE, once a full-range input step, taken together
+with the reference path's power-down, has settled to 0.1% of span (443 ns at most, at
+ss_cold); conversions before VALID are not valid. In the cal bench the first conversion
+after VALID lies within 0.4 ps of the settled one at every corner.
 
-After VALID, a step at the input reaches 1% of its change in the delay after about 200 ns
-to 260 ns, because the output filter that holds the jitter within 4 ps sets the input's
-bandwidth. A conversion within that time after an input step lies between the old and new
-delays.
+After VALID, a 10 mV step at the input reaches 1% of its change in the delay after 238 ns
+to 263 ns, and a full-range step reaches 0.1% of span after 320 ns to 360 ns, because the
+output filter that holds the jitter within 4 ps sets the input's bandwidth. A conversion
+within that time after an input step lies between the old and new delays, except that the
+first conversion after a full-range rising step may fall up to 1.8 ps (0.09% of span)
+below the old delay (listed in signoff/pending). These figures come from the conditioner
+and cal benches at tt, ss_cold and ff_hot (signoff sim on commit 99ab876).
 
 | Port | Direction | Use |
 |---|---|---|
