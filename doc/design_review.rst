@@ -181,7 +181,8 @@ Second review
        the ready signal.
      - conditioner bench (own row full_settling): 443 ns at ss_cold, 23 cycles. cal bench:
        the first conversion after VALID within 0.12 ps, 0.38 ps and 0.09 ps of the settled
-       one at tt, ss_cold and ff_hot (first_valid_err_ps, signoff sim on commit 99ab876).
+       one at tt, ss_cold and ff_hot (first_valid_err_ps, signoff sim on commit 99ab876),
+       held by the own row first_valid at 2 ps, 0.1% of span.
    * - 3
      - Calibration may run before the bias has started.
      - fixed

@@ -67,7 +67,7 @@ holds the figures of the submitted commit.
 | full-range step with CAL falling, to 0.1% of span | at most 480 ns | 336 ns to 443 ns | every corner, worst ss_cold | met (own row) |
 | bias gate-line loop, CAL low and high | at least 60 degrees | 64.6 to 73.5 degrees | every corner, worst ff_hot | met (own row) |
 | conversions after the full-range step outside their bounds | none | 1 (the first, 1.2 ps to 1.8 ps below) | every corner | missed, pending (own row) |
-| first conversion after VALID against the settled one | reported | 0.09 ps to 0.38 ps | every corner | reported (cal bench) |
+| first conversion after VALID against the settled one | within 2 ps (0.1% of span) | 0.09 ps to 0.38 ps | every corner | met (own row, added after that rehearsal; figure from it) |
 | recalibration after a 1 us reset against the power-up code | within 1 code | 1 (31, then 32) | tt | met (`make recal`, outside CI, signoff sim on commit 7a0ba01's circuits) |
 | model, logic bench, reset test, flow, drawn core | | not built yet | | pending |
 
