@@ -137,8 +137,9 @@ First review
      - medium
      - The sweep runs on the converter with CAL low in one ngspice session, each code from
        its own settled operating point.
-     - CI wall and CPU time in the README (2763 s and 265 core-minutes on 8 cores); the
-       calibration deck and the code sweep are the longest runs.
+     - CI wall and CPU time in the README (2353 s and 248 core-minutes on 8 cores, over
+       the 200 core-minutes that a 2-core machine allows); the calibration deck and the
+       code sweep are the longest runs.
    * - 15
      - cap_cmim draws 1% per instance whatever its size, and small rppd adds spread.
      - medium

@@ -28,12 +28,9 @@ resistor like the conditioner's, so resistor spread and the supply cancel to fir
 ## Results
 
 Figures from `signoff run signoff/anstel.toml` in a rehearsal of .ci/run on a clean clone
-of commit 7a0ba01, on the schematic with estimated wire loads (no layout exists yet). No
+of commit 1ecdad6, on the schematic with estimated wire loads (no layout exists yet). No
 figure comes from a model or an extracted layout. The jitter figure is an estimate from
-`.noise`, because ngspice transients are noiseless. The commit after it shortened the cal
-bench's window after the input step from 60 to 30 conversions and stopped each
-single-conversion run at 10.5 ns instead of 12 ns, for CI time; the last rehearsal's log
-holds the figures of the submitted commit.
+`.noise`, because ngspice transients are noiseless.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -67,8 +64,8 @@ holds the figures of the submitted commit.
 | full-range step with CAL falling, to 0.1% of span | at most 480 ns | 336 ns to 443 ns | every corner, worst ss_cold | met (own row) |
 | bias gate-line loop, CAL low and high | at least 60 degrees | 64.6 to 73.5 degrees | every corner, worst ff_hot | met (own row) |
 | conversions after the full-range step outside their bounds | none | 1 (the first, 1.2 ps to 1.8 ps below) | every corner | missed, pending (own row) |
-| first conversion after VALID against the settled one | within 2 ps (0.1% of span) | 0.09 ps to 0.38 ps | every corner | met (own row, added after that rehearsal; figure from it) |
-| recalibration after a 1 us reset against the power-up code | within 1 code | 1 (31, then 32) | tt | met (`make recal`, outside CI, signoff sim on commit 7a0ba01's circuits) |
+| first conversion after VALID against the settled one | within 2 ps (0.1% of span) | 0.09 ps to 0.38 ps | every corner | met (own row) |
+| recalibration after a 1 us reset against the power-up code | within 1 code | 1 (31, then 32) | tt | met (`make recal`, outside CI, signoff sim on commit 7a0ba01, whose circuits are those of 1ecdad6) |
 | model, logic bench, reset test, flow, drawn core | | not built yet | | pending |
 
 ## Set-up
@@ -84,14 +81,12 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
 | `make recal` | outside CI: calibrates, resets for 1 us after DONE, calibrates again and compares the two codes at typical |
 
-The whole of CI (`.ci/run`) took 2763 s (46 minutes) of wall time and 265 core-minutes of
-CPU time on 8 cores in the rehearsal of commit 7a0ba01, while a ninth simulation shared
-the machine. That CPU time is over the 200 core-minutes that a 2-core machine allows
-within CI's 120 minutes. The calibration deck (about 40 minutes a corner there) and the
-64-code sweep (about 32 minutes a corner) are the longest runs, and the linearity
-bench's 13 sessions (about 5 minutes each) come next. The commit after it shortens the
-cal deck and every single-conversion run; the last rehearsal's CPU time is given in the
-closing note of the work that landed it.
+The whole of CI (`.ci/run`) took 2353 s (39 minutes) of wall time and 248 core-minutes of
+CPU time on 8 cores, with the machine to itself, in the rehearsal of commit 1ecdad6.
+That CPU time is over the 200 core-minutes that a 2-core machine allows within CI's
+120 minutes (about 124 minutes there), and cutting it is open work. The calibration deck
+(about 33 minutes a corner), the 64-code sweep (about 25 minutes a corner) and the
+linearity bench's 13 sessions (about 5 minutes each) take most of it.
 
 ## Use
 
