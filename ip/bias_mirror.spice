@@ -74,8 +74,9 @@ XNT2C IT_R NCR NT2 VSS sg13_lv_nmos w=20u l=0.5u ng=4
 
 * reference gate switches, no dc current. the lines sit at 0.3 v to 0.7 v, where one
 * device alone turns off at ss_cold and 1.08 v, so each pass is a transmission gate.
-* 20 um passes put some 2 kohm before the 8 pf of ngr at ss_cold, and their own charge
-* is some 20 fc against ng's 20 pf. when cal falls the pmos passes open first, then the
+* ngr's pass is 10 um of nmos beside 10 um of pmos: by estimate, not simulated alone, a
+* few kohm before ngr's 8 pf, and some 20 fc of its own charge against ng's 20 pf.
+* when cal falls the pmos passes open first, then the
 * nmos passes, then the rail pulls close, one and two inverter delays later; when cal
 * rises, in reset, passes and pulls overlap for those delays
 XDN1P CALDN CALD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
