@@ -26,9 +26,12 @@ LAUNCH_NS = 1.0
 CAL_SKEW_NS = 2.0
 RUN_NS = 12.0
 DECIDE_NS = 11.5
-# a conversion alone stops earlier: its latest DOUT edge, at 0.85 V on code 0 at ss_cold,
-# falls at 8.9 ns, and the run's time goes in the ramp and the edges
+# a conversion alone ends once DOUT has passed 90% of the supply, about 0.1 ns after its
+# 50% point, because the run's time goes in the ramp and the edges at a step of at most
+# 10 ps; CONVERT_NS bounds a run whose DOUT never rises (its latest edge, at 0.85 V on
+# code 0 at ss_cold, is at 8.9 ns), and such a run has no conversion and fails
 CONVERT_NS = 10.5
+DOUT_STOP = 0.9
 
 CIRCUIT = """\
 .include {root}/ip/core.spice
@@ -81,6 +84,7 @@ class Session:
         self.saves = list(saves)
         self.steps = []
         self.runs = []
+        self.step_volts = 0.0
 
     def search(self):
         """Successive approximation through the latch, code 32 first, as the logic does.
@@ -89,6 +93,7 @@ class Session:
         plot of the run before and are not seen after the next transient."""
         half = supply() / 2
         self.steps += ["alterparam cal_level=1", "alterparam supply_step=0", "set code = 0"]
+        self.step_volts = 0.0
         bit = FIRST_BIT
         while bit >= 1:
             self.steps += [
@@ -121,18 +126,25 @@ class Session:
 
     def set_supply_step(self, volts):
         self.steps.append(f"alterparam supply_step={volts:.4f}")
+        self.step_volts = float(f"{volts:.4f}")
 
     def convert(self, vin, tag, saves=None):
-        """One conversion of the signal cell with CAL low; returns the run's index."""
+        """One conversion of the signal cell with CAL low; returns the run's index.
+
+        The run stops at a breakpoint once DOUT has risen, which leaves the waveform up to
+        there as a full-length run would have it; 'delete all' clears the breakpoint."""
         name = f"run{len(self.runs):03d}.txt"
         vectors = " ".join(saves or self.saves)
+        stop = DOUT_STOP * (supply() + self.step_volts)
         self.steps += [
             "alterparam cal_level=0",
             f"alterparam input_level={vin:.6f}",
             "reset",
+            f"stop when v(dout) > {stop:.4f}",
             f"tran 10p {CONVERT_NS}n",
             f"wrdata {self.workdir / name} {vectors}",
             "destroy all",
+            "delete all",
         ]
         self.runs.append((tag, vin, self.workdir / name))
         return len(self.runs) - 1
