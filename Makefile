@@ -40,3 +40,9 @@ $(COSIM_DIR)/anstel_cal_cosim.so: $(addprefix $(COSIM_DIR)/,$(COSIM_SOURCES))
 .PHONY: recal
 recal: cosim
 	signoff sim signoff/recal.toml recal --corner tt
+
+# sources of the cell-to-cell difference at 0.35 V, outside CI: operating points over the
+# 10 seeds with each group's mismatch alone, about 10 minutes on 3 cores
+.PHONY: shares
+shares:
+	JOBS=3 $(PYTHON) benches/mismatch/shares.py build/shares

@@ -78,8 +78,9 @@ class Session:
     vectors of every transient, and the 134-run session of the codes bench grew to
     1.9 GB without this."""
 
-    def __init__(self, workdir, saves=("v(clk)", "v(dout)")):
+    def __init__(self, workdir, saves=("v(clk)", "v(dout)"), temperature=None):
         self.workdir = Path(workdir)
+        self.temperature = temperature
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.saves = list(saves)
         self.steps = []
@@ -151,6 +152,13 @@ class Session:
 
     def deck(self):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        if self.temperature is not None:
+            # ngspice takes the temperature when it reads the circuit, so a session at
+            # another one is a deck of its own
+            header, found = re.subn(r"^\.temp\s+\S+\s*$", f".temp {self.temperature:g}",
+                                    header, flags=re.M)
+            if found != 1:
+                raise RuntimeError(f"the corner header has {found} .temp lines, expected one")
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         circuit = CIRCUIT.format(
             root=ROOT, stdcells=os.path.expandvars(STDCELLS), vrefhi=VREFHI, vreflo=VREFLO,
