@@ -46,3 +46,14 @@ recal: cosim
 .PHONY: shares
 shares:
 	JOBS=3 $(PYTHON) benches/mismatch/shares.py build/shares
+
+# outside CI: a fresh operating point against a 50 MHz train, at typical and slow
+.PHONY: trains
+trains:
+	signoff sim signoff/trains.toml trains --corner tt
+	signoff sim signoff/trains.toml trains --corner ss_cold
+
+# outside CI: the short benches at the two crossings of the specification's ranges
+.PHONY: crossings
+crossings:
+	signoff run signoff/crossings.toml

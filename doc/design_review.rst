@@ -27,19 +27,20 @@ First review
      - Both latch inputs are edges: INP from the signal buffer's split stage, INN from the
        reference buffer's, with the clock from a third equal inverter on the reference
        pre-driver. No divider.
-     - latch bench (own rows latch_balance, latch_resolve): balance within 0.09 ps to
-       0.12 ps and resolution in 0.92 ns at ss_cold; main_corners met, 0.24% to 0.89%
-       (rehearsal of CI on commit 7a0ba01, as every result of this table unless named).
+     - latch bench (own rows latch_balance, latch_resolve): balance within 0.12 ps and
+       resolution in 0.92 ns at ss_cold; main_corners met, 0.07% to 0.45% (rehearsal of
+       CI on commit f6aea28, as every result of this table unless named).
    * - 2
      - Threshold mismatch in a weak-inversion translinear loop turns into cell gain
        mismatch; small NMOS loop devices give about 3% span error in the worst seed.
      - high
      - PMOS loop devices in their own wells, all of one length. M2 is 560 um2 and M3
        588 um2; M1 and M4 are 67 um2 and 60 um2, smaller than the plan's 500 um2.
-     - inl_mismatch met (0.49% worst of 10 seeds); span_mismatch missed (1.54 ns to
-       2.11 ns, 7 seeds outside), listed in signoff/pending. The second-cut conditioner's
-       copy, fold and loop devices and the cells' comparators and mirror diodes are not
-       yet sized from the pair-difference budget (findings 26 and 31).
+     - inl_mismatch met (0.54% worst of 10 seeds); span_mismatch missed (1.55 ns to
+       2.11 ns, 8 seeds outside), listed in signoff/pending. By the shares run (`make
+       shares`, design notes) the loops give 9.0 ps rms of the cell-to-cell difference,
+       against 6.2 ps in the plan; the trip comparators (97 ps) and the input path
+       (25 ps, 20 ps and 12 ps) give most of it (findings 26 and 31).
    * - 3
      - Transconductor and trip comparator inputs at ordinary sizes each exceed the old
        mismatch budget.
@@ -47,7 +48,8 @@ First review
      - Transconductor inputs are 240 um2 each. The trip comparator pair is 2.5 um2 each, far
        below the plan's 50 um2, because a larger pair made the comparator slower; this is
        left to the next cut.
-     - span_mismatch (10 seeds), missed as above.
+     - span_mismatch (10 seeds), missed as above; by the shares run the comparators give
+       97 ps rms against 6.2 ps, most from the minimum-length output mirrors.
    * - 4
      - A 6-bit DAC over 0.75 to 1.3 times cannot have 0.6% steps.
      - medium
@@ -58,22 +60,24 @@ First review
        The DAC adds units to each cell's output mirror rather than current to IB (see the
        design notes).
      - codes bench prints the largest step (step_max_pct, 2.2% at tt and ss_cold) and the
-       range (0.72 to 1.49 times the span at code 32), and the own row trim_monotonic
+       range (0.73 to 1.50 times the span at code 32), and the own row trim_monotonic
        counts the code steps at which the span does not fall (none at tt or ss_cold);
-       span met at every corner (2.000 ns to 2.009 ns, linearity bench). The DAC's range
+       span met at every corner (2.003 ns to 2.012 ns, linearity bench). The DAC's range
        and steps are set again with the next issue (finding 27).
    * - 5
      - A truncating search tolerates less than half a step of one-sided decision error.
      - medium
      - Latch balance within 3 ps, equal loads on both latch inputs, settling intervals of 3
        to 5 cycles.
-     - cal_code at tt and ss_cold, 0 codes; latch_balance met.
+     - cal_code met: the search ends at 32 where 33 is nearer at tt (1 code), and at the
+       best code at ss_cold; latch_balance met. The rounding half-step comes with the
+       DAC's rework (finding 43).
    * - 6
      - At the plan's first ramp charge the ramp current falls to the 40 uA limit at
        ff_hot.
      - high
      - C dV of about 200 fC (16 units of 38 fF, 0.33 V at tt), rppd for R and RT.
-     - ramp_current met at every corner, 53.1 uA at ff_hot the least (linearity bench;
+     - ramp_current met at every corner, 52.8 uA at ff_hot the least (linearity bench;
        the figure leaves out the ramp node's parasitic capacitance, so it reads low).
    * - 7
      - The trip comparator's tail loses headroom at ss_cold.
@@ -89,16 +93,20 @@ First review
      - The loop alternates, M2 and M3 share node X, which a small supply device MX holds
        in triode with a large gate drive from node D (finding 28), so node X needs about
        60 mV rather than the plan's 120 mV.
-     - conditioner bench (own row x_headroom): 64.8 mV at ss_cold, 74.6 mV at tt and
-       86.4 mV at ff_hot; inl met at every corner (0.19% to 0.27%).
+     - conditioner bench (own row x_headroom): 64.7 mV at ss_cold, 74.4 mV at tt and
+       86.1 mV at ff_hot; inl met at every corner (0.12% to 0.16%). At the crossing
+       ss_cold_bcs node X keeps 59.1 mV (make crossings, listed).
    * - 9
      - The stability deck could not open a loop inside one subcircuit.
      - medium
      - The input loop closes through GO and GI, the node-X loop through DO and DI, and the
        bias mirror's gate-line loop through NGO and NGI; the core joins each pair.
      - stability met at every corner over the input range, 61.5 degrees at ss_cold the
-       least (node-X loop), bias_stability 64.6 degrees at ff_hot with CAL high; the
-       planted fault tests/faults/compensation_cap.patch makes the stability row fail.
+       least (node-X loop), bias_stability 64.6 degrees at ff_hot with CAL high. The
+       planted fault tests/faults/node_x_cap.patch (node D's capacitor at a tenth) makes
+       the stability row fail; tests/faults/compensation_cap.patch (XCC at a tenth) no
+       longer does, because the widened XMP and XMK gates hold GI (64 to 67 degrees), and
+       is listed as a miss.
    * - 10
      - The loop pole lies in the signal path, so an input step needs time to settle.
      - medium
@@ -106,12 +114,13 @@ First review
        full-range step with the reference path's power-down settles to 0.1% of span in
        443 ns at most; VALID rises 25 cycles after DONE.
      - cal bench: first_valid_err_ps, between the first conversion after VALID and one
-       190 ns later, is 0.09 ps to 0.38 ps. After the full-range step from 0.35 V to
+       190 ns later, is 0.12 ps to 0.52 ps. After the full-range step from 0.35 V to
        0.85 V the bench converts every cycle: every conversion is within 0.1% of span
-       from 320 ns (tt, ss_cold) and 360 ns (ff_hot) after the step on (step_settle_ns);
-       the first conversion lies 1.2 ps to 1.8 ps below the old delay (step_monotonic,
-       listed). Conditioner bench: a 10 mV step settles to 1% in 238 ns to 263 ns
-       against 92 ns; listed.
+       from 300 ns (ss_cold), 320 ns (tt) and 360 ns (ff_hot) after the step on
+       (step_settle_ns, signoff sim on commit 4da0046); the first conversion lies 0.5 ps
+       (ss_cold), 0.8 ps (tt) and 1.4 ps (ff_hot) below the old delay, and ff_hot misses
+       the 1 ps bound (step_monotonic, listed). Conditioner bench: a 10 mV step settles
+       to 1% in 240 ns to 270 ns against 92 ns; listed.
    * - 11
      - After calibration the latch keeps firing on DOUT.
      - low
@@ -119,32 +128,36 @@ First review
        reference cell and the latch are idle during conversion, and the reference cell's
        ramp current is switched off then.
      - linearity bench, own row clk_cal_shift: with CAL low, the 0.85 V delay with CLK_CAL
-       held low differs from the one with CLK_CAL running by 0.015 ps to 0.032 ps at
+       held low differs from the one with CLK_CAL running by 0.016 ps to 0.034 ps at
        every corner, within the 1 ps limit. The power bench runs with CLK_CAL toggling.
    * - 12
      - The INL budget had no share for mismatch.
      - medium
      - One NMOS input pair covers the range, so there is no handover between pairs.
-     - inl_mismatch (10 seeds), 0.49% worst.
+     - inl_mismatch (10 seeds), 0.54% worst.
    * - 13
      - Decision noise was not booked.
      - low
      - A 0.3% (3 sigma) share is booked; ngspice transients are noiseless, so it is a
        silicon-only term.
-     - jitter bench estimate at tt: 3.59 ps (27 C) and 3.74 ps (85 C), met.
+     - jitter bench estimate at tt: 3.56 ps (27 C) and 3.70 ps (85 C), met.
    * - 14
      - The 64-code sweep was the critical path of CI.
      - medium
      - The sweep runs on the converter with CAL low in one ngspice session, each code from
        its own settled operating point.
-     - CI wall and CPU time in the README (2353 s and 248 core-minutes on 8 cores, over
-       the 200 core-minutes that a 2-core machine allows); the calibration deck and the
-       code sweep are the longest runs.
+     - CI wall and CPU time in the README (1619 s and 157 core-minutes on 8 cores, within
+       the 200 core-minutes that a 2-core machine allows); a single conversion stops once
+       DOUT has risen, which brought the code sweep from about 1250 s to 770 s a corner;
+       the calibration deck is the longest run.
    * - 15
      - cap_cmim draws 1% per instance whatever its size, and small rppd adds spread.
      - medium
      - Each ramp capacitor is 16 unit instances; R is 577 um2 and RT 134 um2 of rppd.
-     - span_mismatch, missed as under finding 2.
+     - span_mismatch, missed as under finding 2. The kit's model as installed
+       (capacitors_mod_mismatch.lib) divides its 1% by the square root of the area in
+       um2, so a 5 um by 5 um unit draws 0.2%; the shares run gives the ramp capacitors
+       0.1 ps rms and the trip levels 4.8 ps.
 
 Second review
 -------------
@@ -170,10 +183,11 @@ Second review
        10 um fingers, and the node-X supply and transconductor were resized for margin.
      - conditioner bench (own rows x_headroom, saturation_margin, code_settling,
        input_settling, signoff sim on commit 99ab876): x_headroom 64.8 mV at ss_cold, the
-       ramp current within 0.1 code of a 31-to-32 step in 1.1 ns to 2.6 ns. The second-cut
-       conditioner's self-cascoded XMK keeps 26.6 mV of saturation margin at ss_cold
-       against 50 mV, and a 10 mV input step settles to 1% in 238 ns to 263 ns against
-       92 ns; both are listed. cal bench: 26 cycles at every corner.
+       ramp current within 0.1 code of a 31-to-32 step in 1.1 ns to 2.6 ns. XMK, at 10
+       times XMP's W/L on four times wider devices, keeps 74 mV of saturation margin at
+       ss_cold and the least margin is 54.8 mV (the tails at 0.35 V; rehearsal of CI on
+       commit f6aea28); a 10 mV input step settles to 1% in 240 ns to 270 ns against
+       92 ns, listed. cal bench: 26 cycles at every corner.
    * - 2
      - DONE rises about eight cycles before the converter gives valid delays.
      - fixed
@@ -329,9 +343,13 @@ the CI run of these sources.
    * - 34
      - A copy of MP with its drain at a fixed level bends the transfer.
      - medium
-     - Self-cascoded XMP/XMK and copy, so both lower devices see one drain voltage.
+     - Self-cascoded XMP/XMK and copy, so both lower devices see one drain voltage; XMK
+       at 10 times XMP's W/L, both in weak inversion, for XMK's saturation margin.
      - loop-alone sweep: the copy's INL 0.01% to 0.08% (0.26% to 0.52% before); inl at tt
-       0.19%, inl_mismatch 0.35% (signoff sim, commit b592929).
+       0.19%, inl_mismatch 0.35% (signoff sim, commit b592929). With the wider devices the
+       copy's drain error grows to 1.1% at 0.85 V at ss_cold but bends against M2's
+       curvature: inl 0.12% to 0.16%, inl_mismatch 0.54% (rehearsal of CI on commit
+       f6aea28).
    * - 35
      - A later reset calibrates against a cold reference path.
      - medium
@@ -345,7 +363,10 @@ the CI run of these sources.
        loop on purpose.
      - medium
      - M1 and M4 paired exactly.
-     - not run yet: the drift bench comes with the next step.
+     - drift bench (own row drift, 1.5%, at tt): calibrated at 27 C, the span is 6.5%
+       short at -20 C and 6.0% long at 85 C; with the code found at -20 C it is 13.3% long
+       at 85 C (rehearsal of CI on commit f6aea28). Missed and listed; the same run at ss
+       and ff has not been made.
    * - 37
      - The output filter's noise is its own kT/C, not the diode's shot noise.
      - high
@@ -366,8 +387,11 @@ the CI run of these sources.
      - high
      - Z at VDD; cascoded A and B sinks of 400 um2 in the bias mirror.
      - conditioner bench: the A and B sinks keep 66.4 mV at ss_cold and 83.1 mV at tt,
-       their cascodes 211 mV and 332 mV (signoff sim on commit 99ab876);
-       saturation_margin is listed for XMK.
+       their cascodes 211 mV and 332 mV (signoff sim on commit 99ab876); saturation_margin
+       met, 54.8 mV at ss_cold with XMK at 74 mV (rehearsal of CI on commit f6aea28). At the
+       crossings the A and B sinks keep 41 mV at ss_cold_bcs, and the transconductor's
+       pair and XMK fall into triode at ff_hot_low with 0.85 V in (-63 mV); listed
+       (make crossings on commit f6aea28).
    * - 40
      - The power budget was summed at 0.6 V.
      - medium
@@ -385,4 +409,94 @@ the CI run of these sources.
      - M4's higher inversion level makes the span drift with temperature.
      - medium
      - Loop levels chosen from a loop-alone sweep printing INL; the drift is printed there.
-     - loop-alone sweep as under finding 21; the drift row comes with the next step.
+     - loop-alone sweep as under finding 21; drift bench as under finding 36, 6.5% against
+       1.5%, listed.
+   * - 43
+     - The span budget summed to more than 3%, and a truncating search leaves a whole step
+       plus the major carry's error.
+     - high
+     - A half-step unit in each cell, on while CAL is high, with the DAC's rework; not
+       built yet, so the search still truncates.
+     - codes bench: the search ends at 32 where 33 is nearer at tt, at the best code at
+       ss_cold (cal_code met, rehearsal of CI on commit f6aea28). The linearity bench now
+       prints each seed's code and the step to the next code (next_code, code_step_pct):
+       seeds 1 to 10 at codes 30, 29, 38, 33, 31, 39, 48, 37, 27 and 63, with steps of
+       1.08%, 1.18%, 0.85%, 1.07%, 1.32% (31 to 32, the major carry), 0.84%, 0.79%,
+       1.03%, 0.87% and 0.65% (63 to 62) of span; seed 10 runs out of range (signoff sim
+       linearity at tt on the commit that adds the figures). The 64-code sweep of both
+       cells on the worst seed has not been run.
+
+Runs outside CI
+---------------
+
+Crossings (`make crossings`, signoff run signoff/crossings.toml on commit f6aea28): the
+conditioner, stability, start-up and latch benches at ss_cold_bcs (ss, -20 C, 1.08 V,
+resistors and capacitors bcs) and ff_hot_low (ff, 85 C, 1.08 V, resistors and capacitors
+wcs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Row
+     - Limit
+     - ss_cold_bcs
+     - ff_hot_low
+   * - node X below the supply, 0.85 V in
+     - 60 mV
+     - 59.1 mV, missed
+     - 94.7 mV
+   * - least saturation margin
+     - 50 mV
+     - 33.2 mV (XN2 at 0.85 V; the A and B sinks 41 mV), missed
+     - -63.0 mV (XI2; XI1 -32 mV and XMK -14 mV at 0.85 V), missed
+   * - code settling
+     - 40 ns
+     - 5.0 ns
+     - 1.9 ns
+   * - input settling (listed in anstel as well)
+     - 92 ns
+     - 219 ns, missed
+     - 311 ns, missed
+   * - full-range settling
+     - 480 ns
+     - 317 ns
+     - 450 ns
+   * - loop phase margin
+     - 60 degrees
+     - 64.6 degrees
+     - 61.4 degrees
+   * - bias gate-line loop
+     - 60 degrees
+     - 71.6 degrees
+     - 74.8 degrees
+   * - start-up
+     - 1000 ns
+     - 802 ns (peak 0.69 mA)
+     - 912 ns (peak 0.72 mA)
+   * - latch balance, buffer edge, resolution
+     - 3 ps, 60 ps, 5 ns
+     - 0.11 ps, 46.6 ps, 0.92 ns
+     - 0.13 ps, 35.1 ps, 0.37 ns
+
+The two headroom misses are listed in signoff/pending under crossings; the fold of the
+transconductor, the copy mirror and MX are sized again with the conditioner's rework for
+the span under mismatch, and the crossings then become rows of their own.
+
+Trains (`make trains`, signoff sim signoff/trains.toml on commit f6aea28): the fifth
+conversion of a 50 MHz train against a conversion from a fresh operating point.
+
+============  ==========  ==========  ==========
+Corner        0.35 V      0.6 V       0.85 V
+============  ==========  ==========  ==========
+tt            -5.5 ps     -6.4 ps     -7.9 ps
+ss_cold       -6.8 ps     -7.2 ps     -8.1 ps
+============  ==========  ==========  ==========
+
+The train settles within 0.4 ps by its fifth conversion, from a shift of the operating
+point that the periodic launch leaves. Against 2 ps (0.1% of span) every pair misses, so
+by the rule set for this run the linearity bench should convert in trains; the shift is nearly
+common to the three inputs (the span in trains is 1.4 ps to 2.4 ps shorter, and the middle
+point lies within 0.35 ps of the line through the ends), and trains of five would multiply
+the bench's CPU time about fifteen times, so it still converts from fresh operating points
+and the row is listed.

@@ -121,6 +121,15 @@ class Session:
     def set_code(self, code):
         self.steps.append(f"alterparam code={int(code)}")
 
+    def set_next_code(self):
+        """The code next to the one the search found: one up, or one down from 63."""
+        self.steps += [
+            f"let nextvec = $code + 1 - 2*($code ge {CODES - 1})",
+            "set next = \"$&nextvec\"",
+            "echo \"next_code = $next\"",
+            "alterparam code=$next",
+        ]
+
     def set_cal_clock(self, running):
         """CLK_CAL toggling as in service, or held low."""
         self.steps.append(f"alterparam cal_clock_on={1 if running else 0}")

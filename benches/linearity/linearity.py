@@ -38,6 +38,9 @@ def main():
     session.set_cal_clock(False)
     held = session.convert(inputs[-1], "clk_cal_held")
     session.set_cal_clock(True)
+    # the span one code away from the calibrated one: the search's step where it ended
+    session.set_next_code()
+    next_code = [session.convert(v, "next_code") for v in (converter.VREFLO, converter.VREFHI)]
     session.steps += [
         "alterparam cal_level=0",
         "reset",
@@ -52,6 +55,7 @@ def main():
     delays = np.array([converter.delay_ns(runs[i][2], vdd) for i in sweep])
     low, high = (converter.delay_ns(runs[i][2], vdd) for i in untrimmed)
     held_ns = converter.delay_ns(runs[held][2], vdd)
+    next_low, next_high = (converter.delay_ns(runs[i][2], vdd) for i in next_code)
     result = best_fit_inl(inputs, delays)
 
     # least ramp current of the signal cell at 0.85 V, from the ramp's slope
@@ -68,6 +72,9 @@ def main():
     tail = np.interp(crossing[0], time, data[TAIL])
 
     converter.figure("code", converter.echoed(log, "search_code"))
+    converter.figure("next_code", converter.echoed(log, "next_code"))
+    converter.figure("code_step_pct",
+                     100 * abs((next_high - next_low) - (delays[-1] - delays[0])) / converter.SPAN_NS)
     converter.figure("inl_pct", result.inl_pct)
     converter.figure("span_ns", delays[-1] - delays[0])
     converter.figure("span_untrimmed_err_pct", 100 * ((high - low) / converter.SPAN_NS - 1))
