@@ -146,7 +146,7 @@ First review
      - medium
      - The sweep runs on the converter with CAL low in one ngspice session, each code from
        its own settled operating point.
-     - CI wall and CPU time in the README (1619 s and 157 core-minutes on 8 cores, within
+     - CI wall and CPU time in the README (1695 s and 168 core-minutes on 8 cores, within
        the 200 core-minutes that a 2-core machine allows); a single conversion stops once
        DOUT has risen, which brought the code sweep from about 1250 s to 770 s a corner;
        the calibration deck is the longest run.

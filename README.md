@@ -28,10 +28,9 @@ resistor like the conditioner's, so resistor spread and the supply cancel to fir
 ## Results
 
 Figures from `signoff run signoff/anstel.toml` in a rehearsal of .ci/run on a clean clone
-of commit f6aea28, on the schematic with estimated wire loads (no layout exists yet),
-unless a row names another run. That rehearsal failed on its planted fault, whose slip
-the widened input devices now absorb (see the design review, finding 9 of the first
-review); the circuits are those of the commit after it. No figure comes from a model or an extracted layout. The
+of commit a711b78 (SIGNOFF OPEN), on the schematic with estimated wire loads (no layout
+exists yet), unless a row names another run; the rehearsal of f6aea28, on the same
+circuits, gave the same figures. No figure comes from a model or an extracted layout. The
 jitter figure is an estimate from `.noise`, because ngspice transients are noiseless.
 
 | Row | Limit | Figure | Corner | Status |
@@ -87,9 +86,9 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 | `make test` | runs what CI runs: the measurement scripts' tests, then `signoff run signoff/anstel.toml` |
 | `make recal` | outside CI: calibrates, resets for 1 us after DONE, calibrates again and compares the two codes at typical |
 
-The whole of CI (`.ci/run`) took 1619 s (27 minutes) of wall time and 157 core-minutes of
-CPU time on 8 cores in the rehearsal of commit f6aea28, within the 200 core-minutes that a
-2-core machine allows in CI's 120 minutes (about 78 minutes there). The calibration deck
+The whole of CI (`.ci/run`) took 1695 s (28 minutes) of wall time and 168 core-minutes of
+CPU time on 8 cores in the rehearsal of commit a711b78, within the 200 core-minutes that a
+2-core machine allows in CI's 120 minutes (about 84 minutes there). The calibration deck
 (about 21 minutes a corner) and the linearity bench's 13 sessions (about 4 minutes each)
 take most of it; a single conversion stops once DOUT has risen.
 
