@@ -87,8 +87,12 @@ failed is listed in signoff/pending. It also needs ngspice 45 with the IHP SG13G
 | `make recal` | outside CI: calibrates, resets for 1 us after DONE, calibrates again and compares the two codes at typical |
 
 The whole of CI (`.ci/run`) took 1695 s (28 minutes) of wall time and 168 core-minutes of
-CPU time on 8 cores in the rehearsal of commit a711b78, within the 200 core-minutes that a
-2-core machine allows in CI's 120 minutes (about 84 minutes there). The calibration deck
+CPU time on 8 cores in the rehearsal of commit a711b78, and 2063 s and 204 core-minutes in
+the rehearsal of commit 83a2cce, whose benches and circuits are the same (it changed only
+this file and the design review). The budget is 200 core-minutes, which a 2-core machine
+needs within CI's 120 minutes (about 102 minutes there at 204), so the second run is 2%
+over it; the spread between the two runs is the machine's, and cutting the CPU time with
+a margin is open work. The calibration deck
 (about 21 minutes a corner) and the linearity bench's 13 sessions (about 4 minutes each)
 take most of it; a single conversion stops once DOUT has risen.
 
