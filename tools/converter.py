@@ -20,17 +20,18 @@ VREFHI = 0.85
 VREFLO = 0.35
 SPAN_NS = 2.0
 
-# one conversion from a settled operating point: CLK rises at 1 ns, CLK_CAL at 3 ns,
-# and the latch has decided well before the end of the run
-LAUNCH_NS = 1.0
+# one conversion from a settled operating point: CLK rises at 0.3 ns, CLK_CAL at 2.3 ns,
+# and the latch has decided well before the end of the run; the launch comes soon after
+# the start, because every nanosecond before it costs the same steps as the ramp
+LAUNCH_NS = 0.3
 CAL_SKEW_NS = 2.0
-RUN_NS = 12.0
-DECIDE_NS = 11.5
+RUN_NS = 11.3
+DECIDE_NS = 10.8
 # a conversion alone ends once DOUT has passed 90% of the supply, about 0.1 ns after its
 # 50% point, because the run's time goes in the ramp and the edges at a step of at most
 # 10 ps; CONVERT_NS bounds a run whose DOUT never rises (its latest edge, at 0.85 V on
-# code 0 at ss_cold, is at 8.9 ns), and such a run has no conversion and fails
-CONVERT_NS = 10.5
+# code 0 at ss_cold, is 7.9 ns after the launch), and such a run has no conversion and fails
+CONVERT_NS = 9.8
 DOUT_STOP = 0.9
 
 CIRCUIT = """\
