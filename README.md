@@ -31,7 +31,13 @@ Figures from `signoff run signoff/anstel.toml` in a rehearsal of .ci/run on a cl
 of commit a711b78 (SIGNOFF OPEN), on the schematic with estimated wire loads (no layout
 exists yet), unless a row names another run; the rehearsal of f6aea28, on the same
 circuits, gave the same figures. No figure comes from a model or an extracted layout. The
-jitter figure is an estimate from `.noise`, because ngspice transients are noiseless.
+jitter figure is an estimate from `.noise`, because ngspice transients are noiseless. As
+the specification defines it, the estimate counts the noise of the starving current and of
+the trip level over the ramp. It leaves out the noise of the delay cell's trip comparator,
+with which the delay jitter exceeds 4 ps. The power figure is that of the converter alone
+(VDD with IREF), with the code and CAL held by sources. The calibration logic's power is
+not in it and has not been measured, and the logic's flip-flops stay clocked at 50 MHz
+after DONE.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -46,9 +52,9 @@ jitter figure is an estimate from `.noise`, because ngspice transients are noise
 | calibrated code against the 64-code sweep | within 1 code | 1 (32 against 33) at tt, 0 at ss_cold | tt, ss_cold | met |
 | whole circuit, span error after power-up calibration | at most 3% | 0.45% | tt | met |
 | the same at every corner | at most 3% | 0.07% to 0.45% | every corner | met |
-| jitter at 0.6 V input, estimate from .noise | at most 4 ps rms | 3.56 ps (27 C), 3.70 ps (85 C) | tt | met |
-| span change for a 50 mV supply step | at most 1% | 0.14% to 0.57% | every corner, worst ff_hot | met |
-| supply power at 0.35 V, converting, CAL low | at most 0.5 mW | 0.4948 mW | tt | met |
+| jitter at 0.6 V input, estimate from .noise (starving current and trip level, not the trip comparator) | at most 4 ps rms | 3.56 ps (27 C), 3.70 ps (85 C) | tt | met |
+| settled span change for a 50 mV supply step (span at VDD and at VDD ± 50 mV, code held) | at most 1% | 0.14% to 0.57% | every corner, worst ff_hot | met |
+| supply power of the converter (VDD with IREF), 0.35 V, converting, CAL low | at most 0.5 mW | 0.4948 mW | tt | met |
 | least loop phase margin, input and node-X loops | at least 60 degrees | 61.6 degrees | every corner, worst ss_cold (node-X loop) | met |
 | start-up after the supply ramp | at most 1000 ns | 492 ns to 886 ns | every corner, worst ss_cold | met |
 | peak supply current during start-up | reported | 0.70 mA to 1.25 mA | every corner, worst ss_cold | reported |
@@ -113,17 +119,20 @@ DONE and lowers CAL, and the selector passes VIN while the reference path powers
 VALID rises 25 cycles (500 ns) after DONE, once a full-range input step, taken together
 with the reference path's power-down, has settled to 0.1% of span (443 ns at most, at
 ss_cold); conversions before VALID are not valid. In the cal bench the first conversion
-after VALID lies within 0.4 ps of the settled one at every corner.
+after VALID lies within 0.52 ps of the settled one at every corner.
 
 After VALID, a 10 mV step at the input reaches 1% of its change in the delay after 240 ns
 to 270 ns, and a full-range step reaches 0.1% of span after 300 ns to 360 ns, because the
-input loop and the output filter that holds the jitter within 4 ps set the input's
-bandwidth: the 1% settling is 4.6 time constants of 52 ns to 59 ns, about 3 MHz. A
+input loop and the output filter that holds the jitter estimate within 4 ps set the
+input's bandwidth: the 1% settling is 4.6 time constants of 52 ns to 59 ns, about 3 MHz. A
 conversion within that time after an input step lies between the old and new delays,
 except that the first conversion after a full-range rising step may fall up to 1.4 ps
 (0.07% of span) below the old delay at ff_hot (listed in signoff/pending). These figures
 come from the conditioner and cal benches at tt, ss_cold and ff_hot (signoff sim on
 commit 4da0046).
+
+The supply-step row gives the settled change of span. Conversions made while the supply
+moves, and during the input loop's recovery after a supply step, miss 1% of span.
 
 Calibration fixes the span at one temperature, reference current and CLK_CAL skew:
 
