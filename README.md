@@ -34,10 +34,11 @@ circuits, gave the same figures. No figure comes from a model or an extracted la
 jitter figure is an estimate from `.noise`, because ngspice transients are noiseless. As
 the specification defines it, the estimate counts the noise of the starving current and of
 the trip level over the ramp. It leaves out the noise of the delay cell's trip comparator,
-with which the delay jitter exceeds 4 ps. The power figure is that of the converter alone
-(VDD with IREF), with the code and CAL held by sources. The calibration logic's power is
-not in it and has not been measured, and the logic's flip-flops stay clocked at 50 MHz
-after DONE.
+which no bench here simulates. An estimate of it outside the benches (the pair's input
+noise over the ramp's slope at the trip) takes the delay jitter above 4 ps. The power
+figure is that of the converter alone (VDD with IREF), with the code and CAL held by
+sources. The calibration logic's power is not in it and has not been measured, and the
+logic's flip-flops stay clocked at 50 MHz after DONE.
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
@@ -118,8 +119,9 @@ search then takes 26 clock cycles from the release of `rst_n` to DONE (at most 3
 DONE and lowers CAL, and the selector passes VIN while the reference path powers down.
 VALID rises 25 cycles (500 ns) after DONE, once a full-range input step, taken together
 with the reference path's power-down, has settled to 0.1% of span (443 ns at most, at
-ss_cold); conversions before VALID are not valid. In the cal bench the first conversion
-after VALID lies within 0.52 ps of the settled one at every corner.
+ss_cold); conversions before VALID are not valid. In the cal bench (rehearsal of
+a711b78) the first conversion after VALID lies within 0.52 ps of the settled one at every
+corner.
 
 After VALID, a 10 mV step at the input reaches 1% of its change in the delay after 240 ns
 to 270 ns, and a full-range step reaches 0.1% of span after 300 ns to 360 ns, because the
@@ -132,7 +134,8 @@ come from the conditioner and cal benches at tt, ss_cold and ff_hot (signoff sim
 commit 4da0046).
 
 The supply-step row gives the settled change of span. Conversions made while the supply
-moves, and during the input loop's recovery after a supply step, miss 1% of span.
+moves, and during the input loop's recovery after a supply step, miss 1% of span (50 MHz
+trains across a 50 mV step at tt, ss_cold and ff_hot, runs outside the benches).
 
 Calibration fixes the span at one temperature, reference current and CLK_CAL skew:
 
